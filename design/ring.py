@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""The ring core alone, tuned by a fixed replica current: frequency, gmR, level and swing per corner."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+from tables import CORNERS, header  # noqa: E402
+
+DECK = """
+.include {root}/ip/fro_core.sp
+xcore p0 p1 p2 p3 p4 vtune vdd 0 fro_core
+vdd vdd 0 {{vdd}}
+
+* replica of one tuning finger at a fixed current, as fro_tune sets it
+xreplica vtune vtune vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+ireplica vtune 0 {current}
+
+* buffer input estimate on every node
+xbuffer0 p0 0 cparasitic c={load}
+xbuffer1 p1 0 cparasitic c={load}
+xbuffer2 p2 0 cparasitic c={load}
+xbuffer3 p3 0 cparasitic c={load}
+xbuffer4 p4 0 cparasitic c={load}
+
+.param kick=0
+.ic v(p0)={{kick}}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let gm = @n.xcore.xstage0.xdirect.nsg13_lv_nmos[gm]
+let gds = @n.xcore.xstage0.xdirect.nsg13_lv_nmos[gds] + @n.xcore.xstage0.xforward.nsg13_lv_nmos[gds] + @n.xcore.xstage0.xtune.nsg13_lv_pmos[gds]
+let level = v(p0)
+let kick = v(p0) + 1m
+set kick = $&kick
+set level = $&level
+set gm = $&gm
+set gds = $&gds
+alterparam kick = $kick
+reset
+tran 0.5p 6n
+meas tran mean avg v(p0) from=3n to=6n
+meas tran first when v(p0)=mean rise=1 from=3n
+meas tran last when v(p0)=mean rise=9 from=3n
+meas tran top max v(p0) from=3n to=6n
+meas tran bottom min v(p0) from=3n to=6n
+let f = 8 / (last - first)
+let swing = top - bottom
+echo "row $level $gm $gds $&f $&swing"
+.endc
+.end
+"""
+
+
+def load_conductance(corner, workdir, level):
+    # the rppd's conductance at the node level, from the same bar as the stage
+    deck = header(corner) + f"""
+va a 0 {CORNERS[corner]['vdd'] - level}
+xr a 0 0 rppd w=1u l=6u
+.control
+set num_threads=1
+op
+let g = -i(va) / {CORNERS[corner]['vdd'] - level}
+echo "row $&g"
+.endc
+.end
+"""
+    return float(simulate(deck, workdir, "load")[0])
+
+
+def simulate(text, workdir, name):
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
+                          capture_output=True, text=True, timeout=900)
+    rows = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("row ")]
+    if done.returncode != 0 or not rows:
+        raise RuntimeError(f"{name} failed:\n{(done.stdout + done.stderr)[-2000:]}")
+    return rows[-1]
+
+
+def run(task):
+    corner, current, load, scratch = task
+    workdir = Path(scratch) / f"{corner}_{current}"
+    workdir.mkdir(parents=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir)
+    text = header(corner) + DECK.format(root=ROOT, current=current, load=load)
+    row = simulate(text, workdir, "ring")
+    if len(row) != 5:
+        raise RuntimeError(f"{corner} at {current}: a measure failed, row {row}")
+    level, gm, gds, f, swing = (float(x) for x in row)
+    g_load = load_conductance(corner, workdir, level)
+    return corner, current, f / 1e9, gm / (gds + g_load), level, swing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--current", action="append", help="replica current, e.g. 100u")
+    parser.add_argument("--load", default="5f", help="buffer and wire estimate on every node")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+    corners = args.corner or list(CORNERS)
+    currents = args.current or ["5u", "60u", "100u"]
+    with tempfile.TemporaryDirectory(prefix="fro_ring_") as scratch:
+        tasks = [(c, i, args.load, scratch) for c in corners for i in currents]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(run, tasks))
+    print(f"{'corner':>10} {'replica':>8} {'f_ghz':>7} {'gmr':>6} {'vdc':>6} {'swing':>6}")
+    for corner, current, f, gmr, level, swing in results:
+        print(f"{corner:>10} {current:>8} {f:7.2f} {gmr:6.2f} {level:6.3f} {swing:6.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

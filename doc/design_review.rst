@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand against the PDK's model files and reported only faults they could show. A
+second reading of the plan added case S1. The table gives each failing case, its severity, the fix
+taken into the plan (or the reason for none), the test or run that covers it, and its status in the
+runs named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With the converter's drain as vtune, the tuning PMOS cannot reach triode: at 0.9 V the
+       converter needs vtune of 0.45 V or more, where triode at a 0.6 V node needs 0.1 to 0.2 V.
+       The tuning devices would add current instead of conductance.
+     - serious
+     - The converter current reaches a diode-connected replica through a low-compliance NMOS
+       mirror, so vtune falls to about 0.1 V. Budget: triode margin of 0.1 V or more at 0.9 V at
+       every corner.
+     - ``design/size.py`` prints the margin at every corner and control point; bench ``tune``
+       prints vtune and the node level at every point.
+     - Open at the fast corner. With the full-scale replica current tied to the reference, the
+       margin at 0.9 V is +0.22 V at slow, +0.05 V at tt and -0.12 V at fast (``size.py``).
+   * - R2
+     - Gate-drain capacitances are Miller-weighted by the wanted mode (1.38 Cgd for the direct and
+       3.62 Cgd for the forward device), about 12% of C that static tables miss.
+     - serious
+     - The tables and ``size.py`` take C in the wanted mode. The model bench takes C from a run
+       with the five nodes driven 72 degrees apart.
+     - Bench ``model`` (model_match at every corner).
+     - ``size.py`` uses the wanted-mode C; its linear frequency still reads 14 to 44% low against
+       the ring (``doc/failures.rst``). Bench ``model`` is not built yet and is pending.
+   * - R3
+     - The spatial DFT puts the wanted mode's 2nd and 3rd harmonics in the 144-degree bins, so a
+       healthy ring can read a growing reverse mode.
+     - serious
+     - mode144_growth ends its window when the 72-degree component first reaches 5 mV.
+     - Tests of ``benches/measure.py``: a growing 72-degree mode with 10% second harmonic at full
+       swing and a decaying 144-degree mode reads below 1 (and above 1 without the window); a
+       growing 144-degree mode reads above 1.
+     - Tests pass.
+   * - R4
+     - An NMOS converter is off below its V_GS, so the frequency is flat from 0.2 to about 0.45 V
+       and tune_monotonic passes or fails on simulator noise.
+     - serious
+     - The converter conducts over the whole 0.2 to 0.9 V range (a PMOS-input leg for the low
+       range beside the NMOS leg). vctrl draws no DC current.
+     - Bench ``tune`` (tune_monotonic at every corner); bench ``tunebias`` (smallest rise of the
+       replica current per 0.1 V step); a test of the frequency resolution of ``measure.py``.
+     - See the datasheet for the run's figures.
+   * - R5
+     - The gmR window of 1.2 to 2.6 is narrower than the spread of a self-biased resistor-loaded
+       stage over tuning, supply and temperature, about 2.5 times in all.
+     - serious
+     - A locked row (gain_window on model.gmr). Stage sized where gm/ID moves least; the floor
+       current holds gmR at the bottom of the range. Fallback: a regulated core rail.
+     - Bench ``model`` (gain_window); rows startup and reverse_decays.
+     - Open. Ring runs give 1.05 at slow and 2.04 at fast (``design/ring.py``); bench ``model`` is
+       not built yet and is pending.
+   * - R6
+     - 0.3 V p-p at 8 GHz peaks at 7.5 mV/ps, not 10, and one slicer and one output inverter may
+       not restore rail-to-rail edges at the slow corner.
+     - serious
+     - Core swing of 0.5 V p-p or more at slow and 0.9 V; the buffer is cmim, a self-biased
+       slicer and a chain sized from slow-corner delay tables.
+     - ``size.py`` prints the describing-function swing; bench ``tune`` prints the core swing;
+       rows duty and phase_spacing at slow.
+     - The core swings 0.67 V p-p or more at 100 uA. The buffer ceiling is the open point: an
+       inverter chain in this PDK reaches the rails only to about 9 GHz at tt and well below 8 GHz
+       at the slow corners (``doc/failures.rst``).
+   * - R7
+     - The buffer slices at the waveform's mean, so the coupling network's settling after start-up
+       and after every control step moves the duty cycle; an early measurement fails a correct
+       circuit.
+     - moderate
+     - Coupling time constant of 0.8 ns or less; bench ``tune`` measures at least five time
+       constants after start.
+     - Bench ``tune`` (duty at every corner), which runs every control point from its own
+       operating point and measures its last 1.5 ns of 8 ns.
+     - See the datasheet.
+   * - R8
+     - With about 15% RC spread, 9.0 GHz at slow means about 12.2 GHz at fast, and a tuning ratio
+       of 2.0 leaves 6.1 GHz at 0.2 V.
+     - moderate
+     - Ratio f(0.9 V) / f(0.2 V) of 2.3 or more at every corner.
+     - Bench ``tune`` (tune_low at fast, tune_high at slow).
+     - The spread at the top came mostly from the bias, and the full-scale current now follows
+       the reference (``doc/failures.rst``).
+   * - R9
+     - A mismatch budget of 1.7 ps rms fails a 30-sample sigma row about 8% of the time, 20 to 35%
+       over the five rows.
+     - moderate
+     - Budget 1.45 ps rms: ring 1.0 ps, buffers 1.05 ps.
+     - Bench ``mismatch`` (mismatch_01 to mismatch_40).
+     - See the datasheet.
+   * - S1
+     - gmR peaks inside the tuning range but is checked only at its ends. At the fast corner the
+       tuning PMOS is saturated at mid control, so it adds current but little conductance and gmR
+       rises before it falls.
+     - moderate
+     - Print model.gmr at all eight control points and hold each to gain_window; ``size.py``
+       reports the same points.
+     - ``size.py`` (all eight points); bench ``model`` when built.
+     - Held for the plan: at the fast corner gmR is 1.77 at 0.2 V, 2.03 at 0.6 V and 2.02 at 0.9 V
+       (``size.py``), so the peak is inside the range. The rule is part of the pending model bench.

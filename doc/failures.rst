@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while building fro, with its cause and the fix. Figures come from the
+runs named in the entry.
+
+Tuning device adds current, not conductance
+-------------------------------------------
+
+The first stage (direct 4 um, forward 8 um, 3 squares of rppd) with a 2 um tuning PMOS at vtune =
+0.1 V raised the ring only from 11.4 to 13.1 GHz at tt. The PMOS pulled the node up, so most of its
+current went into the NMOS pair as extra bias rather than into conductance. The fix was a larger
+load (6 squares) and a wider tuning device (12 fingers of 1 um), so that the PMOS sets most of the
+load conductance at the top of the range. The figures come from exploratory transistor-ring sweeps
+of candidate stages, which are not kept in the project.
+
+Gain falls at the slow corner when tuning is fully on
+-----------------------------------------------------
+
+With direct 3 um and forward 6 um devices and 10 squares of rppd, gmR at the slow corner and vtune =
+0.1 V was 0.88 in an exploratory sweep, barely above the 0.764 the wanted mode needs. The triode
+PMOS lowers R, and its current raises the node level, which lowers gm/ID of the NMOS pair. Wider
+NMOS devices at lower current density (direct 6 um, forward 12 um) bring it to 1.05 at the slow
+corner with 100 uA in the replica (``design/ring.py --corner slow --current 100u``), still below
+the 1.2 floor of the gain window. The row stays open (see the pending list).
+
+Linear frequency prediction reads low
+-------------------------------------
+
+``design/size.py`` predicts f = 0.2586 / (R C) from small-signal tables. Its gmR agrees with the
+transistor ring of ``design/ring.py`` within 0.01 at every corner, but at 100 uA in the replica it
+reads 5.93 instead of 8.77 GHz at tt, 7.28 instead of 8.50 at slow and 5.46 instead of 9.69 at fast.
+The error grows with gmR (1.04 at slow, 2.02 at fast). The wanted mode's threshold wRC of 1.625
+holds only near gmR = 0.764, and at gmR near 2 the stages swing 0.9 V and run well above the linear
+estimate. The model must
+therefore take R and C from large-signal block runs with the five nodes driven 72 degrees apart, and
+not from static tables. Open until the model bench is built.
+
+Full-scale tuning current followed the corner
+---------------------------------------------
+
+The first tuning bias set the replica current at 0.9 V to (0.9 V - V_GS) / R, which came out at
+148 uA at tt, 96 uA at slow and 214 uA at fast (bench ``tunebias``). In the tuning bench, with an
+early stand-in for the buffers, the ring then spanned 3.96 to 8.78 GHz at slow and 5.95 to 14.57
+GHz at fast. With the replica fed from a fixed 100 uA instead, the ring runs at 8.77, 8.50, 8.31 and
+9.69 GHz at tt, slow, slow_cold and fast (``design/ring.py --current 100u``), so the spread came
+from the bias and not from the ring. The fix ties the full-scale current to the 100 uA reference.
+
+Tuning bias settles slowly at the bottom of the range
+-----------------------------------------------------
+
+The first tuning bias took up to 50 ns to settle within 1% after a 0.1 V control step near 0.2 V,
+because its mirrors run at a few uA with large gates. A staircase bench with 5.5 ns steps would
+have measured the frequency before it settled. The tuning bench now runs each control point from
+its own operating point.
+
+Floor current too high in the tuning bias
+-----------------------------------------
+
+A first draft of the tuning bias drew 12 to 25 uA in the replica at 0.2 V. At these currents the
+sink mirror's input and output sit at very different drain voltages, which raised its gain about
+1.5 times, and the PMOS leg still carried 0.2 V / R at 0.2 V. The floor current was cut to 0.5 uA
+and the twin resistor of the PMOS leg made 20% longer, which brought the replica current at 0.2 V to
+5 to 11 uA.
+
+Slow fell below slow_cold at the top of the tuning range
+--------------------------------------------------------
+
+With a 1 um long NMOS converter, the replica's V_SG at 0.9 V came out 3 to 6 mV lower at slow than at
+slow_cold. That converter's V_GS hardly moves with temperature at 30 uA, while rppd rises 1.5% hot
+and the hot sink mirror loses more current near V_DS = 0.08 V. A 0.3 um long converter, whose V_GS
+falls 20 to 35 mV from -20 to 85 C, gave a 10 mV margin.
+
+Phase buffer cannot restore CMOS levels at the top of the range
+---------------------------------------------------------------
+
+The first buffer kept its input load under 2.5 fF, so its slicer was one 0.5/1.0 um finger pair and
+the chain tapered 1, 2, 4, 8 fingers to 30 fF. Its output reached the rails only up to 4 GHz at tt
+and 6 to 8 GHz at fast, and never at the slow corners. A self-biased inverter driving a copy of
+itself has a gain of 1.0 at 8 GHz at tt and 0.6 at slow. The input budget had been set for a 25 fF
+node, where the node carries 50 to 60 fF, so the slicer may be about twice as large. Even so, an
+ideal square input into a three-stage chain (4, 8 and 16 um NMOS, P/N = 1.6) into 30 fF reaches
+the rails at 8 GHz but only 82% of the swing at 10 GHz at tt. The fanout-of-one inverter delay is
+36 to 40 ps at tt and about 60 ps at slow (``design/tables/inverter.csv``), so rail-to-rail
+outputs at 8 GHz at the slow corner are beyond an inverter chain in this PDK.
