@@ -44,7 +44,43 @@ The first tuning bias set the replica current at 0.9 V to (0.9 V - V_GS) / R, wh
 early stand-in for the buffers, the ring then spanned 3.96 to 8.78 GHz at slow and 5.95 to 14.57
 GHz at fast. With the replica fed from a fixed 100 uA instead, the ring runs at 8.77, 8.50, 8.31 and
 9.69 GHz at tt, slow, slow_cold and fast (``design/ring.py --current 100u``), so the spread came
-from the bias and not from the ring. The fix ties the full-scale current to the 100 uA reference.
+from the bias and not from the ring. The fix replaced the NMOS leg with a source-degenerated NMOS
+pair whose two 11 uA tails are copies of the reference. The pair's V_GS cancels, and at 0.9 V it is
+fully steered, so the top current is a copy of iref. The replica current at 0.9 V is now 107, 99,
+101 and 117 uA at tt, slow, slow_cold and fast (bench ``tunebias`` at each corner). A first cut
+that kept a small NMOS leg beside the pair, for slope at the top, still spread to 140, 106, 110 and
+153 uA, so the leg was removed. The pair's rounding near full steering keeps the last step at 2.4%
+or more in frequency.
+
+Sink mirror lost its copy at low vtune
+--------------------------------------
+
+At the top of the range vtune falls to 0.06 V at the slow corners, so the output of the 1:2 sink
+mirror runs in triode. With a diode input the copy fell to 1.18 at 0.9 V at slow. The input drain
+is now held at vtune by a level-shift loop (xshift on vtune, xsense on the input, at equal current
+density), and the copy stays near 2 at every corner. With 1 um level-shift devices the input sat 5
+mV above vtune at slow, which cost 5% of the current, so they are 4 um long. The loop's bias first
+leaked into the floor, where the loop cannot hold (9.6 uA in the replica at 0.2 V at fast), so
+xshift now sinks twice the bias of xsense, which cancels it, and a separate 0.25 uA source sets the
+floor. The replica current at 0.2 V is 4.0 to 7.7 uA over the corners (bench ``tunebias``).
+
+Triode margin of the tuning devices at the top
+----------------------------------------------
+
+The ring needs about 100 uA in the replica for 9 GHz at tt. One 1/0.13 um finger then needs a
+V_SG of 0.94 V at tt and 0.87 to 0.93 V at fast, so vtune is 0.24 V at tt and 0.42 V at fast. The
+DC triode margin at 0.9 V is +0.08 V at tt, +0.22 V at slow, +0.19 V at slow_cold and -0.07 V at
+fast, against a budget of 0.1 V (exploratory runs of fro_tune driving the ring, not kept). Reaching
+the budget at tt would take 120 to 130 uA and about 10 GHz, which the buffers cannot follow. The
+budget is not a locked row, and it stays open (see the design review, case R1).
+
+Tuning bias settles slowly near the top at the slow corners
+-----------------------------------------------------------
+
+A step from 0.7 to 0.9 V at slow takes about 200 ns to settle within 1%, because the replica is
+near its limit (vtune about 0.06 V) and the level-shift loop has little gain there. Steps at tt
+and fast settle in 40 to 60 ns with about 5% overshoot. Every point of the tuning bench starts from
+its own operating point, so no row sees this, but a loop around fro must allow for it.
 
 Tuning bias settles slowly at the bottom of the range
 -----------------------------------------------------
