@@ -27,8 +27,10 @@ runs named in the datasheet.
        every corner.
      - ``design/size.py`` prints the margin at every corner and control point; bench ``tune``
        prints vtune and the node level at every point.
-     - Open at the fast corner. With the full-scale replica current tied to the reference, the
-       margin at 0.9 V is +0.22 V at slow, +0.05 V at tt and -0.12 V at fast (``size.py``).
+     - Open at tt and fast. With fro_tune driving the ring, vtune at 0.9 V is 0.06 V at the slow
+       corners, and the margin is +0.08 V at tt, +0.22 V at slow, +0.19 V at slow_cold and -0.07 V
+       at fast (``design/ring.py --control 0.9``). A larger margin needs more replica current and a
+       faster ring than the buffers can follow (``doc/failures.rst``).
    * - R2
      - Gate-drain capacitances are Miller-weighted by the wanted mode (1.38 Cgd for the direct and
        3.62 Cgd for the forward device), about 12% of C that static tables miss.
@@ -51,11 +53,14 @@ runs named in the datasheet.
      - An NMOS converter is off below its V_GS, so the frequency is flat from 0.2 to about 0.45 V
        and tune_monotonic passes or fails on simulator noise.
      - serious
-     - The converter conducts over the whole 0.2 to 0.9 V range (a PMOS-input leg for the low
-       range beside the NMOS leg). vctrl draws no DC current.
+     - The converter conducts over the whole 0.2 to 0.9 V range: a PMOS-input leg for the low
+       range beside a degenerated NMOS pair whose tails are copies of iref. vctrl draws no DC
+       current.
      - Bench ``tune`` (tune_monotonic at every corner); bench ``tunebias`` (smallest rise of the
        replica current per 0.1 V step); a test of the frequency resolution of ``measure.py``.
-     - See the datasheet for the run's figures.
+     - Each 0.1 V step raises the replica current by 3.3% or more (bench ``tunebias`` at the
+       four corners) and the ring's frequency by 2.4% or more (``design/ring.py --control`` at the
+       eight points). Bench ``tune`` figures are in the datasheet.
    * - R5
      - The gmR window of 1.2 to 2.6 is narrower than the spread of a self-biased resistor-loaded
        stage over tuning, supply and temperature, about 2.5 times in all.
@@ -63,8 +68,10 @@ runs named in the datasheet.
      - A locked row (gain_window on model.gmr). Stage sized where gm/ID moves least; the floor
        current holds gmR at the bottom of the range. Fallback: a regulated core rail.
      - Bench ``model`` (gain_window); rows startup and reverse_decays.
-     - Open. Ring runs give 1.05 at slow and 2.04 at fast (``design/ring.py``); bench ``model`` is
-       not built yet and is pending.
+     - Open. With fro_tune driving the ring, gmR spans 1.05 to 1.50 at slow, 1.15 to 1.67 at
+       slow_cold, 1.55 to 1.80 at tt and 1.79 to 2.05 at fast over the eight control points
+       (``design/ring.py --control``), so the floor is missed at the top of the range at the slow
+       corners. Bench ``model`` is not built yet and is pending.
    * - R6
      - 0.3 V p-p at 8 GHz peaks at 7.5 mV/ps, not 10, and one slicer and one output inverter may
        not restore rail-to-rail edges at the slow corner.
@@ -92,8 +99,10 @@ runs named in the datasheet.
      - moderate
      - Ratio f(0.9 V) / f(0.2 V) of 2.3 or more at every corner.
      - Bench ``tune`` (tune_low at fast, tune_high at slow).
-     - The spread at the top came mostly from the bias, and the full-scale current now follows
-       the reference (``doc/failures.rst``).
+     - The ratio is 2.05 at tt, 2.35 at slow, 2.54 at slow_cold and 1.89 at fast, and f at 0.2 V
+       is 5.48 GHz at fast (``design/ring.py --control``, no buffers). The full-scale current now
+       follows the reference (``doc/failures.rst``). The 2.3 target is missed at tt and fast, but
+       both ends of the range are held at every corner.
    * - R9
      - A mismatch budget of 1.7 ps rms fails a 30-sample sigma row about 8% of the time, 20 to 35%
        over the five rows.
@@ -109,5 +118,7 @@ runs named in the datasheet.
      - Print model.gmr at all eight control points and hold each to gain_window; ``size.py``
        reports the same points.
      - ``size.py`` (all eight points); bench ``model`` when built.
-     - Held for the plan: at the fast corner gmR is 1.77 at 0.2 V, 2.03 at 0.6 V and 2.02 at 0.9 V
-       (``size.py``), so the peak is inside the range. The rule is part of the pending model bench.
+     - Held for the plan: at the fast corner, with fro_tune driving the ring, gmR is 1.79 at 0.2 V,
+       2.05 at 0.7 V and 1.98 at 0.9 V (``design/ring.py --control``), so the peak is inside the
+       range, though below 2.6. ``size.py`` shows the same shape. The rule is part of the pending
+       model bench.
