@@ -80,9 +80,10 @@ runs named in the datasheet.
        slicer and a chain sized from slow-corner delay tables.
      - ``size.py`` prints the describing-function swing; bench ``tune`` prints the core swing;
        rows duty and phase_spacing at slow.
-     - The core swings 0.67 V p-p or more at 100 uA. The buffer ceiling is the open point: an
-       inverter chain in this PDK reaches the rails only to about 9 GHz at tt and well below 8 GHz
-       at the slow corners (``doc/failures.rst``).
+     - Open. The core swings 0.63 V p-p or more at every control point at slow (bench ``tune``),
+       but the buffer restores CMOS levels only to about 4.8 GHz at slow and not at slow_cold, so
+       duty and phase_spacing are not measured there. At tt and fast the rows are met
+       (``doc/failures.rst``).
    * - R7
      - The buffer slices at the waveform's mean, so the coupling network's settling after start-up
        and after every control step moves the duty cycle; an early measurement fails a correct
@@ -92,7 +93,9 @@ runs named in the datasheet.
        constants after start.
      - Bench ``tune`` (duty at every corner), which runs every control point from its own
        operating point and measures its last 1.5 ns of 8 ns.
-     - See the datasheet.
+     - Open. Duty is 46.4 to 50.5% at tt and fast. The node mean falls by 0.12 V after start-up
+       at tt and 0.9 V, not 30 to 45 mV, and the two coupling networks of the buffer settle in
+       about 1 ns each, which misses start-up at tt and 0.9 V (``doc/failures.rst``).
    * - R8
      - With about 15% RC spread, 9.0 GHz at slow means about 12.2 GHz at fast, and a tuning ratio
        of 2.0 leaves 6.1 GHz at 0.2 V.
@@ -109,7 +112,8 @@ runs named in the datasheet.
      - moderate
      - Budget 1.45 ps rms: ring 1.0 ps, buffers 1.05 ps.
      - Bench ``mismatch`` (mismatch_01 to mismatch_40).
-     - See the datasheet.
+     - Open. The spacing spreads 1.76 to 2.24 ps (sigma of 30 samples at tt), so three of the
+       five rows are missed. The shares of the ring and of the buffers have not been separated yet.
    * - S1
      - gmR peaks inside the tuning range but is checked only at its ends. At the fast corner the
        tuning PMOS is saturated at mid control, so it adds current but little conductance and gmR

@@ -119,3 +119,39 @@ ideal square input into a three-stage chain (4, 8 and 16 um NMOS, P/N = 1.6) int
 the rails at 8 GHz but only 82% of the swing at 10 GHz at tt. The fanout-of-one inverter delay is
 36 to 40 ps at tt and about 60 ps at slow (``design/tables/inverter.csv``), so rail-to-rail
 outputs at 8 GHz at the slow corner are beyond an inverter chain in this PDK.
+
+Tapered chains lose their edges at 9 GHz
+----------------------------------------
+
+The second attempt kept one coupling network and tapered the chain more gently, with every device
+in an even number of fingers so that neighbours share a drain. Driven by a 9.1 GHz sine of 0.44 V
+amplitude with 3% second harmonic at tt, a chain with a fanout of 1.3 or more per stage lost swing
+within three stages. Fanouts of 1.1 to 1.2 kept the swing, but every such chain drifted and lost
+its edges within 4 to 6 ns. The slicer's feedback holds the mean of its output at its input's DC
+level, which is not the trip point of the next stages once the waveform is not symmetric, and the
+DC-coupled chain turns that offset into ever shorter pulses until one is lost. A resistor of 5 to
+16 kOhm across each later stage, to hold every node at its own trip point, did not stop the drift.
+These were scratch runs of one buffer with an ideal source, not kept in the project.
+
+Buffer re-centred in two segments misses start-up at the top of the range
+-------------------------------------------------------------------------
+
+The third attempt, now in ``ip/fro_buf.sp``, cuts the chain after three stages with a second
+cmim and a second self-biased inverter. In steady state it works over the whole range at tt and
+fast: duty 46.4 to 50.5% and spacing 71.99 to 72.01 degrees from 4.73 to 9.38 GHz at tt (bench
+``tune`` in the run named in the datasheet). It fails start-up at tt and 0.9 V. The core's node
+level falls from 0.74 V at the operating point to a mean of 0.62 V once it swings, three times the
+drop the plan allowed for (design review, case R7). Both coupling networks pass that step on and
+settle in about 1 ns each, and at 9 GHz the chain needs its input centred within a few tens of
+millivolts, so the outputs stay near one rail until well after 2 ns. Biasing the second segment
+from a diode-connected replica instead of its own output settles faster but cost the duty
+correction of the feedback (15.6% duty at tt in bench ``tune``). Shorter feedback resistors load
+the slicer and cut its gain (scratch runs of the start-up deck, not kept).
+
+At the slow corners the buffer follows the core only to about 4.8 GHz at slow and not at all at
+slow_cold, even at 3.6 GHz (bench ``tune``, node p0 against out0 at each control point). The
+slicer's trip point there is 0.547 V (bench ``bufloop``), where cold slow devices carry little
+current. The core itself reaches 8.93 GHz at
+slow and 0.9 V. Restoring CMOS levels at 8 GHz and above at these corners needs a faster first
+stage than a self-biased inverter, for example a resistor-loaded NMOS stage like the core's ahead
+of the inverters, which changes the plan. The rows stay open (see the pending list).

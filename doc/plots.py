@@ -26,14 +26,22 @@ def figures(log, name):
 
 def tuning(spec, out):
     fig, axis = plt.subplots(figsize=(5, 3.4))
+    missing = []
     for corner in CORNERS:
         log = spec / "tune" / corner / "post.log"
         if not log.exists():
             raise SystemExit(f"missing {log}: run signoff first")
         f = figures(log, "f_ghz")
+        if not f:
+            # the bench found no output edges at some control point
+            missing.append(corner)
+            continue
         if len(f) != len(CONTROL):
             raise SystemExit(f"{log}: {len(f)} frequencies, expected {len(CONTROL)}")
         axis.plot(CONTROL, f, marker="o", label=corner)
+    if missing:
+        axis.text(0.02, 0.97, "not measured: " + ", ".join(missing), transform=axis.transAxes,
+                  fontsize=7, va="top")
     axis.axhline(8.0, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(6.0, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("vctrl (V)")
@@ -58,7 +66,7 @@ def startup(spec, out, folder):
     core.set_title(f"Start-up, schematic, bench startup at {folder}")
     core.legend(fontsize=7, ncol=5)
     fig.tight_layout()
-    fig.savefig(out / "startup.png", dpi=110)
+    fig.savefig(out / "startup.png", dpi=80)
 
 
 def main():

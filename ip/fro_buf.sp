@@ -1,41 +1,49 @@
 * fro_buf: AC-coupled self-biased phase buffer, one per core node
 
-* Open form: the feedback resistor's far end (feedback) is a port of its own, so
-* that bench bufloop can break the bias loop between it and slice. In fro_buf
-* both ports are tied, so the product and the bench use the same devices.
-.subckt fro_buf_open in out slice feedback vdd vss
+* Open form: each feedback resistor's far end (feedback, feedback2) is a port of
+* its own, so that bench bufloop can break either bias loop. In fro_buf both
+* pairs are tied, so the product and the bench use the same devices.
+.subckt fro_buf_open in out slice feedback slice2 feedback2 vdd vss
 
-* input coupling and bias
-* cmim about 25 fF, some 10x the gate node, so about 90% of the core swing
-* reaches the gate while in sees under 2.5 fF; bottom plate on the gate side
-xcouple in gate cap_cmim w=4u l=4u
-* rhigh about 18 kOhm at minimum width and about 0.3 fF at each end; the
-* slicer's 1/gm dominates the bias resistance, so tau is 0.13 to 0.7 ns
+* input coupling, about 24 fF
+* some 4x the slicer's gate, so about 80% of the core swing reaches it and in
+* sees about 5 fF; bottom plate on the gate side
+xcouple in gate cap_cmim w=4.9u l=4.9u
+* rhigh about 16 kOhm; tau about 0.5 ns with the gate node
 xfeedback feedback gate vss rhigh w=0.5u l=6u
-* bottom plate and gate wiring estimate
 xwiregate gate vss cparasitic c=0.5f
 
-* self-biased slicer, one unit finger: the smallest gate that keeps in
-* under 2.5 fF; P/N = 2 puts the trip near vdd/2 with balanced edges
-xslicen slice gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xslicep slice gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* self-biased slicer
+* shared-drain fingers (ng even) halve the drain junction, which sets the
+* inverter's own delay in this kit; the gate stays near 6 fF
+xslicen slice gate vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+xslicep slice gate vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=2
 
-* tapered chain, all in the slicer's unit fingers so that every stage
-* has the slicer's trip point
-* fanout 1: gain before any load is added
-xamp1n amp1 slice vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xamp1p amp1 slice vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* fanout 2
-xamp2n amp2 amp1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-xamp2p amp2 amp1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-* fanout 2
-xamp3n amp3 amp2 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
-xamp3p amp3 amp2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-* fanout 2; about 40 ps edges into 30 fF at tt
-xdrivern out amp3 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
-xdriverp out amp3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
+* gain stages, fanout 1.3
+* a fanout above about 1.4 loses swing at 9 GHz at tt
+xgain1n gain1 slice vss vss sg13_lv_nmos w=1.57u l=0.13u ng=4
+xgain1p gain1 slice vdd vdd sg13_lv_pmos w=2.75u l=0.13u ng=4
+xgain2n gain2 gain1 vss vss sg13_lv_nmos w=2.06u l=0.13u ng=4
+xgain2p gain2 gain1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=4
+
+* second coupling, about 46 fF
+* The chain is cut here and re-centred, because a DC-coupled chain this close
+* to its speed limit turns a small offset into a lost edge.
+xcouple2 gain2 gate2 cap_cmim w=6.8u l=6.8u
+xfeedback2 feedback2 gate2 vss rhigh w=0.5u l=6u
+xwiregate2 gate2 vss cparasitic c=0.5f
+
+* self-biased restoring stage
+xrestoren slice2 gate2 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=4
+xrestorep slice2 gate2 vdd vdd sg13_lv_pmos w=4.21u l=0.13u ng=4
+
+* predriver and driver, fanout about 1.6 and 1.2 into 30 fF
+xpredrivern predrive slice2 vss vss sg13_lv_nmos w=3.61u l=0.13u ng=6
+xpredriverp predrive slice2 vdd vdd sg13_lv_pmos w=6.61u l=0.13u ng=6
+xdrivern out predrive vss vss sg13_lv_nmos w=5.67u l=0.13u ng=10
+xdriverp out predrive vdd vdd sg13_lv_pmos w=9.58u l=0.13u ng=10
 .ends fro_buf_open
 
 .subckt fro_buf in out vdd vss
-xbuffer in out bias bias vdd vss fro_buf_open
+xbuffer in out bias bias bias2 bias2 vdd vss fro_buf_open
 .ends fro_buf
