@@ -32,7 +32,7 @@ def tuning(spec, out):
         if not log.exists():
             raise SystemExit(f"missing {log}: run signoff first")
         f = figures(log, "f_ghz")
-        if not f:
+        if not f and "rising edges" in log.read_text():
             # the bench found no output edges at some control point
             missing.append(corner)
             continue

@@ -6,10 +6,10 @@
 .subckt fro_buf_open in out slice feedback slice2 feedback2 vdd vss
 
 * input coupling, about 24 fF
-* some 4x the slicer's gate, so about 80% of the core swing reaches it and in
-* sees about 5 fF; bottom plate on the gate side
+* some 4x the slicer's gate, so about 90% of the core swing reaches it and in
+* sees about 4 fF from 5 to 9 GHz; bottom plate on the gate side
 xcouple in gate cap_cmim w=4.9u l=4.9u
-* rhigh about 16 kOhm; tau about 0.5 ns with the gate node
+* rhigh about 20 kOhm at tt; the bias loop crosses unity near 0.6 GHz
 xfeedback feedback gate vss rhigh w=0.5u l=6u
 xwiregate gate vss cparasitic c=0.5f
 
