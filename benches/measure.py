@@ -28,6 +28,11 @@ STEADY_TOL_DEG = 10.0
 # this many periods long; a longer tail means that out0 stopped.
 MAX_TAIL_PERIODS = 1.5
 MODE144_THRESHOLD = 5e-3
+# p0 must swing this much (V p-p) in the window to count as oscillating
+MIN_CORE_SWING = 20e-3
+# Each period of p0 must lie this close (fraction) to their mean; a double crossing or a
+# node still settling breaks it.
+PERIOD_TOL = 0.1
 # a failed op can leave the ring anywhere, so the five core nodes must agree first
 OP_TOLERANCE = 1e-3
 
@@ -403,39 +408,16 @@ def mode_amplitudes(t, p, p_op):
     return a[1] + a[4], a[2] + a[3]
 
 
-def _mode72_period(t, x1, a72, i5, threshold, k_kick):
-    """Period (s) of the 72-degree mode from the rotation of X_1 around t5.
-
-    Uses the samples from where the amplitude last rose through threshold/3
-    before t5 on, for at most two rotations.
-    """
-    below = np.nonzero(a72[k_kick:i5] < threshold / 3.0)[0]
-    i_lo = k_kick + int(below[-1]) + 1 if len(below) else k_kick
-    phi = np.unwrap(np.angle(x1[i_lo:]))
-    turn = np.abs(phi - phi[0])
-    reach = np.nonzero(turn >= 4.0 * np.pi)[0]
-    i_hi = int(reach[0]) + 1 if len(reach) else len(phi)
-    phi, tt = phi[:i_hi], t[i_lo:i_lo + i_hi]
-    if len(phi) < 3 or np.max(np.abs(np.diff(phi))) > np.pi / 2:
-        raise MeasureError(
-            "72-degree mode: fewer than 4 samples per period, cannot track its phase")
-    if turn[:i_hi].max() < 2.0 * np.pi:
-        raise MeasureError(
-            "72-degree mode: less than one rotation after it reaches the threshold")
-    slope = np.polyfit(tt - tt[0], phi, 1)[0]
-    return 2.0 * np.pi / abs(slope)
-
-
 def mode144_growth(t, p, p_op, t_kick_end, threshold=MODE144_THRESHOLD):
     """Growth of the 144-degree mode over the linear part of start-up.
 
     t5 is the first time after t_kick_end at which the 72-degree amplitude
-    reaches ``threshold``. The figure is the 144-degree envelope at t5 (its
-    maximum over the one 72-degree period before t5) over the 144-degree
-    amplitude at t_kick_end; below 1 means the mode decays. Ending the
-    window at a small amplitude keeps the wanted mode's 2nd and 3rd
-    harmonics, which fall in the 144-degree bins and grow as the square of
-    its amplitude, out of the figure.
+    reaches ``threshold``. The figure is the 144-degree amplitude at t5 over
+    its value at t_kick_end, both interpolated; below 1 means the mode decays.
+    The amplitudes are magnitudes of the spatial DFT, so they are envelopes
+    sample by sample. Ending at a small amplitude keeps the wanted mode's 2nd
+    and 3rd harmonics, which fall in the 144-degree bins and grow as the
+    square and cube of its amplitude, out of the figure.
     """
     t, x = _spatial_dft(t, p, p_op)
     t_kick_end = _finite(t_kick_end, "t_kick_end")
@@ -466,12 +448,7 @@ def mode144_growth(t, p, p_op, t_kick_end, threshold=MODE144_THRESHOLD):
     else:
         tl, al = t_kick_end, a72_0
     t5 = tl + (threshold - al) / (a72[i5] - al) * (t[i5] - tl)
-    per = _mode72_period(t, x[1], a72, i5, threshold, k_kick)
-    w0 = max(t5 - per, t_kick_end)
-    inside = a144[(t >= w0) & (t <= t5)]
-    env = max(float(np.interp(w0, t, a144)), float(np.interp(t5, t, a144)),
-              float(inside.max()) if len(inside) else 0.0)
-    return env / a144_0
+    return float(np.interp(t5, t, a144)) / a144_0
 
 
 # tuning
@@ -512,44 +489,114 @@ def op_spread(op):
     return float(op.max() - op.min())
 
 
-def tune_points(records, vdd, length):
+def time_above_pct(t, v, level):
+    """Share of the record (percent of its time) at or above ``level``, edges interpolated."""
+    t, v = _trace(t, v)
+    d = v - _finite(level, "level")
+    a, b = d[:-1], d[1:]
+    share = ((a >= 0) & (b >= 0)).astype(float)
+    cross = (a >= 0) != (b >= 0)
+    share[cross] = np.where(b[cross] >= 0, b[cross], a[cross]) / np.abs(b[cross] - a[cross])
+    return float(100.0 * np.sum(share * np.diff(t)) / (t[-1] - t[0]))
+
+
+def core_edges(t, p0):
+    """Rising crossings of p0 through its own mean over the record.
+
+    Raises MeasureError when p0 swings less than MIN_CORE_SWING, has fewer
+    than MIN_EDGES rising crossings, or has a period further than PERIOD_TOL
+    from the mean period.
+    """
+    t, p0 = _trace(t, p0, "p0")
+    swing = float(np.ptp(p0))
+    if swing < MIN_CORE_SWING:
+        raise MeasureError(
+            f"p0 is not oscillating: {1e3 * swing:.3g} mV p-p in the window, "
+            f"need {1e3 * MIN_CORE_SWING:.3g} mV")
+    # The time-weighted mean rather than (max + min) / 2, because one overshoot or glitch
+    # lifts the midrange out of the other cycles but hardly moves the mean.
+    level = float(np.trapezoid(p0, t) / (t[-1] - t[0]))
+    r = _rises_after(t, p0, level, t[0], "p0")
+    per = np.diff(r)
+    spread = np.abs(per / np.mean(per) - 1.0)
+    if spread.max() > PERIOD_TOL:
+        raise MeasureError(
+            f"p0: periods from {1e12 * per.min():.4g} to {1e12 * per.max():.4g} ps "
+            f"in the window, not steady")
+    return r
+
+
+def mean_over(t, v, t_from, t_to):
+    """Time-weighted mean of ``v`` from t_from to t_to, ends interpolated."""
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate([[t_from], t[inside], [t_to]])
+    vv = np.interp(tt, t, v)
+    return float(np.trapezoid(vv, tt) / (t_to - t_from))
+
+
+def tune_points(records, controls, vdd, length):
     """Figures of each control point, measured over the last ``length`` seconds of its record.
 
-    ``records`` are read wrdata files in ascending control order. Each point gives f_ghz (from
-    out0), five spacings, five duties, and the mean and peak-to-peak of p0 and the mean of
-    vtune where those columns are present.
+    ``records`` are read wrdata files and ``controls`` their control voltages, in ascending
+    order. Each point gives f_ghz from p0, five spacings and five duties at the outputs, the
+    worst output's lowest and highest level, and vtune_v, vdc_v and swing_v. An output with
+    fewer than MIN_EDGES rising edges is listed under "stuck": its duty is its time above
+    vdd/2 and the point's spacings are None.
     """
     vdd = _finite(vdd, "vdd")
     if vdd <= 0:
         raise MeasureError("vdd must be positive")
     if len(records) < 2:
         raise MeasureError("tuning needs at least 2 control points")
+    controls = [_finite(c, "control voltage") for c in controls]
+    if len(controls) != len(records):
+        raise MeasureError(f"{len(controls)} control voltages for {len(records)} records")
+    if np.any(np.diff(controls) <= 0):
+        raise MeasureError("control voltages must be in ascending order")
     length = _finite(length, "window")
     if length <= 0:
         raise MeasureError("the window must be positive")
     level = vdd / 2.0
-    outs = [f"out{k}" for k in range(N_PHASES)]
     points = []
-    for data in records:
+    for control, data in zip(controls, records):
         end = column(data, "time")[-1]
         part = window(data, end - length, end)
         t = column(part, "time")
-        traces = [column(part, name) for name in outs]
-        figures = {
-            "f_ghz": 1e-9 / period(t, traces[0], level, t[0]),
-            "spacing_deg": mean_spacing_deg(t, traces, level, t[0]),
-            "duty_pct": [duty_pct(t, v, level, t[0]) for v in traces],
-        }
-        if "p0" in part:
-            # whole cycles of out0 only, so the mean is not biased by a part cycle
-            edges = _rises_after(t, traces[0], level, t[0], "out0")
-            whole = (t >= edges[0]) & (t <= edges[-1])
-            figures["vdc_v"] = float(np.trapezoid(part["p0"][whole], t[whole]) / (edges[-1] - edges[0]))
-            figures["swing_v"] = float(np.ptp(part["p0"]))
-        if "vtune" in part:
-            figures["vtune_v"] = float(np.mean(part["vtune"]))
-        points.append(figures)
+        p0 = column(part, "p0")
+        vtune = column(part, "vtune")
+        outs = [column(part, f"out{k}") for k in range(N_PHASES)]
+
+        edges = core_edges(t, p0)
+        stuck = [k for k, v in enumerate(outs) if len(crossings(t, v, level, "rise")) < MIN_EDGES]
+        if stuck:
+            spacing = [None] * N_PHASES
+        else:
+            spacing = mean_spacing_deg(t, outs, level, t[0])
+        duty = [time_above_pct(t, v, level) if k in stuck else duty_pct(t, v, level, t[0])
+                for k, v in enumerate(outs)]
+        points.append({
+            "control_v": control,
+            "f_ghz": 1e-9 * (len(edges) - 1) / (edges[-1] - edges[0]),
+            "spacing_deg": spacing,
+            "duty_pct": duty,
+            "stuck": [f"out{k}" for k in stuck],
+            "out_low_v": max(float(v.min()) for v in outs),
+            "out_high_v": min(float(v.max()) for v in outs),
+            "vtune_v": float(np.mean(vtune)),
+            "vdc_v": mean_over(t, p0, edges[0], edges[-1]),
+            "swing_v": float(np.ptp(p0)),
+        })
     return points
+
+
+def rail_control(points, vdd):
+    """Highest control voltage at which every output swings past RAIL_LOW and RAIL_HIGH of vdd.
+
+    None when no point does.
+    """
+    good = [p["control_v"] for p in points
+            if p["out_low_v"] < RAIL_LOW * vdd and p["out_high_v"] > RAIL_HIGH * vdd]
+    return max(good) if good else None
 
 
 # CLI
@@ -603,6 +650,8 @@ def _parser():
     u.add_argument("--vdd", type=_float_arg, required=True)
     u.add_argument("--window", type=_float_arg, required=True,
                    help="measured length at the end of each record (s)")
+    u.add_argument("--controls", type=_float_arg, nargs="+", required=True, metavar="V",
+                   help="control voltage of each record, in the same order")
 
     c = sub.add_parser("cycle", help="f_ghz, spacing_deg, duty_pct, dt*_ps")
     c.add_argument("file")
@@ -616,8 +665,12 @@ def _parser():
 
 
 def _emit(figures):
+    """Print figures; a value of None is a figure that was not measured and prints as nan."""
     lines = []
     for name, value in figures:
+        if value is None:
+            lines.append(f"{name} = nan")
+            continue
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         lines.append(f"{name} = {value:.6g}")
@@ -683,23 +736,40 @@ def _cycle_groups(args, data):
             ("dt_ps", delays)]
 
 
+def _note(bench, text):
+    print(f"measure.py {bench}: {text}", file=sys.stderr)
+
+
 def _tune_groups(args, records):
-    steps = tune_points(records, args.vdd, args.window)
+    steps = tune_points(records, args.controls, args.vdd, args.window)
     frequencies = [step["f_ghz"] for step in steps]
 
     def per_step():
         figures = []
         for step in steps:
+            if step["stuck"]:
+                _note("tune", f"vctrl {step['control_v']:.3g} V: {', '.join(step['stuck'])} "
+                              f"with fewer than {MIN_EDGES} rising edges through vdd/2, "
+                              f"spacing_deg not measured")
             figures.append(("f_ghz", step["f_ghz"]))
             figures += [("spacing_deg", value) for value in step["spacing_deg"]]
             figures += [("duty_pct", value) for value in step["duty_pct"]]
-            figures += [(name, step[name]) for name in ("vtune_v", "vdc_v", "swing_v") if name in step]
+            figures += [(name, step[name]) for name in
+                        ("out_low_v", "out_high_v", "vtune_v", "vdc_v", "swing_v")]
         return figures
+
+    def rail():
+        control = rail_control(steps, args.vdd)
+        if control is None:
+            _note("tune", "rail_control_v: no control point takes every output below "
+                          f"{100 * RAIL_LOW:.0f}% and above {100 * RAIL_HIGH:.0f}% of vdd")
+        return [("rail_control_v", control)]
 
     return [("steps", per_step),
             ("f_low_ghz", lambda: [("f_low_ghz", frequencies[0])]),
             ("f_high_ghz", lambda: [("f_high_ghz", frequencies[-1])]),
-            ("step_min_ghz", lambda: [("step_min_ghz", tune_steps(frequencies))])]
+            ("step_min_ghz", lambda: [("step_min_ghz", tune_steps(frequencies))]),
+            ("rail_control_v", rail)]
 
 
 def main(argv=None) -> int:

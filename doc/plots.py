@@ -26,27 +26,19 @@ def figures(log, name):
 
 def tuning(spec, out):
     fig, axis = plt.subplots(figsize=(5, 3.4))
-    missing = []
     for corner in CORNERS:
         log = spec / "tune" / corner / "post.log"
         if not log.exists():
             raise SystemExit(f"missing {log}: run signoff first")
         f = figures(log, "f_ghz")
-        if not f and "rising edges" in log.read_text():
-            # the bench found no output edges at some control point
-            missing.append(corner)
-            continue
         if len(f) != len(CONTROL):
             raise SystemExit(f"{log}: {len(f)} frequencies, expected {len(CONTROL)}")
         axis.plot(CONTROL, f, marker="o", label=corner)
-    if missing:
-        axis.text(0.02, 0.97, "not measured: " + ", ".join(missing), transform=axis.transAxes,
-                  fontsize=7, va="top")
     axis.axhline(8.0, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(6.0, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning, schematic, bench tune")
+    axis.set_title("Tuning at node p0, schematic, bench tune")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     fig.tight_layout()

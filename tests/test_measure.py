@@ -468,8 +468,7 @@ def test_mode144_decaying_reads_below_one():
     s144 = -0.5e9
     t = grid(2.5e-9)
     g = m.mode144_growth(t, core_nodes(t, s144), OP, T_KE)
-    # The envelope peaks at the start of the window, one period before t5.
-    want = np.exp(s144 * (t_at(5e-3) - 1 / F72 - T_KE))
+    want = np.exp(s144 * (t_at(5e-3) - T_KE))
     assert g < 1
     assert g == pytest.approx(want, rel=0.05)
 
@@ -488,6 +487,55 @@ def test_mode144_growing_reads_above_one():
     want = np.exp(s144 * (t_at(5e-3) - T_KE))
     assert g > 1
     assert g == pytest.approx(want, rel=0.05)
+
+
+# linear model of the ring at the fast corner
+
+GMR = 2.02
+ALPHA = 2.0
+RC = 25e-12
+
+
+def ring_rates(gmr, alpha):
+    """s RC of spatial mode m = 0..4 (theta = 72 m degrees) of the single-pole ring.
+
+    A mode has v[k+1] = exp(j theta) v[k], and v[k+1] = G v[k] with
+    G = -gmR (1 + alpha exp(-j theta)) / (1 + s RC).
+    """
+    theta = 2 * np.pi * np.arange(5) / 5
+    return -1 - gmr * (np.exp(-1j * theta) + alpha * np.exp(-2j * theta))
+
+
+def linear_start(t, kick=1e-3):
+    """The five nodes of the linear ring held with p0 kicked by ``kick`` until T_KE, then released."""
+    rates = ring_rates(GMR, ALPHA) / RC
+    x0 = np.fft.fft(kick * np.eye(5)[0])
+    x = x0[:, None] * np.exp(rates[:, None] * np.clip(t - T_KE, 0.0, None))
+    return list(OP[:, None] + np.fft.ifft(x, axis=0).real)
+
+
+def test_ring_rates_match_the_mode_table():
+    rates = ring_rates(GMR, ALPHA)
+    assert rates[0] == pytest.approx(-(1 + 3 * GMR))
+    assert rates[1].real == pytest.approx(1.309 * GMR - 1, abs=2e-3)
+    assert rates[2].real == pytest.approx(0.191 * GMR - 1, abs=2e-3)
+    # the 144-degree pair turns backwards, so it is the reverse mode (-144 at positive frequency)
+    assert rates[1].imag > 0 > rates[2].imag
+    np.testing.assert_allclose(rates[3:], np.conj(rates[2:0:-1]))
+    assert ring_rates(0.764, ALPHA)[1].real == pytest.approx(0, abs=2e-3)
+    assert ring_rates(0.764, ALPHA)[1].imag == pytest.approx(1.625, abs=2e-3)
+
+
+def test_mode144_linear_model_at_fast():
+    # The wanted mode reaches 5 mV about one of its own periods after the kick; a maximum
+    # over a window reaching back to the kick would read 1 here.
+    t = grid(0.2e-9, 0.05e-12)
+    p = linear_start(t)
+    a72, a144 = m.mode_amplitudes(t, p, OP)
+    assert a72[t > T_KE][0] == pytest.approx(0.4e-3, rel=0.01)
+    assert a144[t > T_KE][0] == pytest.approx(0.4e-3, rel=0.01)
+    g = m.mode144_growth(t, p, OP, T_KE)
+    assert g == pytest.approx(0.39, abs=0.05)
 
 
 def test_mode144_needs_the_threshold():
@@ -674,16 +722,27 @@ def test_cli_too_few_edges(tmp_path):
 
 POINT_LENGTH = 8e-9
 POINT_WINDOW = 1.5e-9
+CONTROLS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 
 
-def point_data(f_ghz, duty=0.5, dt=0.25e-12, vdd=1.2, vtune=0.5):
-    """Five square phases 72 degrees apart at one control point."""
-    t = np.arange(0.0, POINT_LENGTH + dt / 2, dt)
+def point_data(f_ghz, duty=0.5, dt=0.25e-12, vdd=1.2, vtune=0.5, t=None,
+               out_ghz=None, levels=None, stuck=None):
+    """One control point: p0 at f_ghz and five square outputs 72 degrees apart.
+
+    The outputs run at out_ghz (f_ghz unless given), levels[j] gives out[j]'s
+    (low, high), and stuck maps an output to the level at which it stays.
+    """
+    if t is None:
+        t = np.arange(0.0, POINT_LENGTH + dt / 2, dt)
     phase = f_ghz * 1e9 * t
+    out_phase = (out_ghz or f_ghz) * 1e9 * t
     data = {"time": t}
     for j in range(5):
-        cycle = np.mod(phase - j / 5.0 - 0.3, 1.0)
-        data[f"out{j}"] = np.where(cycle < duty, vdd, 0.0)
+        cycle = np.mod(out_phase - j / 5.0 - 0.3, 1.0)
+        low, high = levels[j] if levels else (0.0, vdd)
+        data[f"out{j}"] = np.where(cycle < duty, high, low)
+        if stuck and j in stuck:
+            data[f"out{j}"] = np.full_like(t, stuck[j])
     data["p0"] = 0.7 + 0.3 * np.sin(2 * np.pi * phase)
     data["vtune"] = np.full_like(t, vtune)
     return data
@@ -692,21 +751,159 @@ def point_data(f_ghz, duty=0.5, dt=0.25e-12, vdd=1.2, vtune=0.5):
 def test_tune_points_known_answer():
     freqs = [5, 6, 7, 8, 9, 10, 11, 12]
     records = [point_data(f, vtune=1.0 - 0.1 * k) for k, f in enumerate(freqs)]
-    points = m.tune_points(records, 1.2, POINT_WINDOW)
-    assert [p["f_ghz"] for p in points] == pytest.approx(freqs, rel=5e-3)
-    for p in points:
+    points = m.tune_points(records, CONTROLS, 1.2, POINT_WINDOW)
+    assert [p["f_ghz"] for p in points] == pytest.approx(freqs, rel=2e-3)
+    for p, control in zip(points, CONTROLS):
+        assert p["control_v"] == control
+        assert p["stuck"] == []
         assert p["spacing_deg"] == pytest.approx([72.0] * 5, abs=1.0)
         assert p["duty_pct"] == pytest.approx([50.0] * 5, abs=1.0)
         assert p["swing_v"] == pytest.approx(0.6, abs=0.01)
-        assert p["vdc_v"] == pytest.approx(0.7, abs=0.01)
+        assert p["vdc_v"] == pytest.approx(0.7, abs=1e-3)
+        assert p["out_low_v"] == 0.0 and p["out_high_v"] == 1.2
     assert [p["vtune_v"] for p in points] == pytest.approx([1.0 - 0.1 * k for k in range(8)])
+
+
+def test_tune_vdc_over_whole_cycles():
+    # 7.5 cycles of 5 GHz in the window; the spare half cycle is a low one
+    data = point_data(5)
+    points = m.tune_points([data, point_data(6)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    keep = data["time"] >= POINT_LENGTH - POINT_WINDOW
+    assert np.mean(data["p0"][keep]) < 0.7 - 5e-3
+    assert points[0]["vdc_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_tune_frequency_from_p0_not_out0():
+    records = [point_data(9, out_ghz=4.5), point_data(10, out_ghz=5)]
+    points = m.tune_points(records, CONTROLS[:2], 1.2, POINT_WINDOW)
+    assert [p["f_ghz"] for p in points] == pytest.approx([9.0, 10.0], rel=2e-3)
+    assert points[0]["spacing_deg"] == pytest.approx([72.0] * 5, abs=1.0)
+
+
+def test_tune_frequency_from_p0_when_outputs_stuck():
+    low = {j: 0.0 for j in range(5)}
+    high = {j: 1.2 for j in range(5)}
+    records = [point_data(8, stuck=low), point_data(9, stuck=high)]
+    points = m.tune_points(records, CONTROLS[:2], 1.2, POINT_WINDOW)
+    assert [p["f_ghz"] for p in points] == pytest.approx([8.0, 9.0], rel=2e-3)
+    assert points[0]["duty_pct"] == [0.0] * 5
+    assert points[1]["duty_pct"] == [100.0] * 5
+    for p in points:
+        assert p["spacing_deg"] == [None] * 5
+        assert p["stuck"] == ["out0", "out1", "out2", "out3", "out4"]
+
+
+def test_tune_p0_level_is_its_mean():
+    # A spike lifts (max + min) / 2 above the wave's own peak; the mean hardly moves.
+    data = point_data(7)
+    t, p0 = data["time"], data["p0"]
+    k = int(np.nonzero((t > 7e-9) & (p0 > 0.95))[0][0])
+    p0[k] += 0.8
+    keep = t >= POINT_LENGTH - POINT_WINDOW
+    assert (p0[keep].max() + p0[keep].min()) / 2 > 1.0
+    points = m.tune_points([data, point_data(8)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    assert points[0]["f_ghz"] == pytest.approx(7.0, rel=2e-3)
+
+
+def test_tune_distorted_p0():
+    data = point_data(6)
+    phase = 2 * np.pi * 6e9 * data["time"]
+    data["p0"] = 0.7 + 0.3 * np.sin(phase) + 0.1 * np.cos(2 * phase + 0.5)
+    points = m.tune_points([data, point_data(7)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    assert points[0]["f_ghz"] == pytest.approx(6.0, rel=2e-3)
+    assert points[0]["vdc_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("flat", "not oscillating"),
+    ("small", "not oscillating"),
+    ("two_rates", "not steady"),
+    ("few_cycles", "rising edges"),
+])
+def test_tune_p0_must_oscillate(case, match):
+    data = point_data(6)
+    t = data["time"]
+    if case == "flat":
+        data["p0"] = np.full_like(t, 0.7)
+    elif case == "small":
+        data["p0"] = 0.7 + 5e-3 * np.sin(2 * np.pi * 6e9 * t)
+    elif case == "two_rates":
+        f = np.where(t < 7.25e-9, 6e9, 8e9)
+        data["p0"] = 0.7 + 0.3 * np.sin(2 * np.pi * np.cumsum(f) * (t[1] - t[0]))
+    else:
+        data["p0"] = 0.7 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(m.MeasureError, match=match):
+        m.tune_points([point_data(5), data], CONTROLS[:2], 1.2, POINT_WINDOW)
 
 
 def test_tune_points_duty_of_one_point():
     records = [point_data(6), point_data(6.5, duty=0.4), point_data(7)]
-    points = m.tune_points(records, 1.2, POINT_WINDOW)
+    points = m.tune_points(records, CONTROLS[:3], 1.2, POINT_WINDOW)
     assert points[1]["duty_pct"] == pytest.approx([40.0] * 5, abs=1.0)
     assert points[0]["duty_pct"] == pytest.approx([50.0] * 5, abs=1.0)
+
+
+@pytest.mark.parametrize("duty", [0.25, 0.75])
+def test_time_above(duty):
+    t = grid(1e-9)
+    rises = np.arange(5) * 200e-12 + 20e-12
+    v = pulse_train(t, rises, rises + duty * 200e-12, [0.0] * 5, [VDD] * 5)
+    assert m.time_above_pct(t, v, VDD / 2) == pytest.approx(100 * duty, abs=0.1)
+    assert m.time_above_pct(t, np.zeros_like(t), VDD / 2) == 0.0
+    assert m.time_above_pct(t, np.full_like(t, VDD), VDD / 2) == 100.0
+
+
+def test_tune_stuck_and_sparse_outputs():
+    data = point_data(8, stuck={1: 0.0, 4: 1.2})
+    t = data["time"]
+    sparse = np.zeros_like(t)
+    for start in (7.0e-9, 7.5e-9):
+        sparse[(t >= start) & (t < start + 50e-12)] = 1.2
+    data["out3"] = sparse
+    points = m.tune_points([point_data(7), data], CONTROLS[:2], 1.2, POINT_WINDOW)
+    p = points[1]
+    assert p["stuck"] == ["out1", "out3", "out4"]
+    assert p["spacing_deg"] == [None] * 5
+    assert p["duty_pct"][1] == 0.0 and p["duty_pct"][4] == 100.0
+    assert p["duty_pct"][3] == pytest.approx(100 * 100e-12 / POINT_WINDOW, abs=0.05)
+    assert p["duty_pct"][0] == pytest.approx(50.0, abs=1.0)
+    assert p["duty_pct"][2] == pytest.approx(50.0, abs=1.0)
+    assert points[0]["stuck"] == [] and None not in points[0]["spacing_deg"]
+
+
+LEVELS = [(0.0, 1.2), (0.05, 1.0), (0.2, 1.15), (0.1, 1.2), (0.0, 1.1)]
+
+
+@pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1]])
+def test_tune_worst_output_levels(levels):
+    points = m.tune_points([point_data(6, levels=levels), point_data(7)], CONTROLS[:2],
+                           1.2, POINT_WINDOW)
+    assert points[0]["out_low_v"] == pytest.approx(0.2)
+    assert points[0]["out_high_v"] == pytest.approx(1.0)
+    assert points[1]["out_low_v"] == 0.0 and points[1]["out_high_v"] == 1.2
+
+
+@pytest.mark.parametrize("passes, want", [
+    ([1, 1, 1, 0, 0, 0, 0, 0], 0.4),
+    ([0, 0, 0, 0, 0, 1, 1, 1], 0.9),
+    ([1, 0, 0, 0, 0, 0, 1, 0], 0.8),
+    ([0, 1, 0, 0, 0, 0, 0, 0], 0.3),
+    ([0] * 8, None),
+])
+def test_rail_control(passes, want):
+    points = [{"control_v": c, "out_low_v": 0.05 if ok else 0.3, "out_high_v": 1.15}
+              for c, ok in zip(CONTROLS, passes)]
+    assert m.rail_control(points, 1.2) == want
+
+
+@pytest.mark.parametrize("low, high, ok", [
+    (0.119, 1.081, True),
+    (0.12, 1.15, False),
+    (0.05, 1.08, False),
+])
+def test_rail_control_levels(low, high, ok):
+    points = [{"control_v": 0.5, "out_low_v": low, "out_high_v": high}]
+    assert m.rail_control(points, 1.2) == (0.5 if ok else None)
 
 
 @pytest.mark.parametrize("freqs, smallest", [
@@ -716,16 +913,37 @@ def test_tune_points_duty_of_one_point():
     ([6, 7, 8, 8.1], 0.1),
 ])
 def test_tune_points_smallest_step_either_end(freqs, smallest):
-    points = m.tune_points([point_data(f) for f in freqs], 1.2, POINT_WINDOW)
+    points = m.tune_points([point_data(f) for f in freqs], CONTROLS[:4], 1.2, POINT_WINDOW)
     assert m.tune_steps([p["f_ghz"] for p in points]) == pytest.approx(smallest, abs=0.03)
 
 
-def test_tune_points_bad_window():
+@pytest.mark.parametrize("f_ghz,step", [(4.0, 2e-12), (8.0, 1e-12), (13.0, 1e-12)])
+def test_tune_points_resolve_two_percent(f_ghz, step):
+    rng = np.random.default_rng(11)
+    freqs = []
+    for f in (f_ghz, 1.02 * f_ghz):
+        # uneven steps, as a simulator takes them, and a distorted p0
+        t = np.cumsum(rng.uniform(0.5, 1.5, int(POINT_LENGTH / step) + 2) * step)
+        data = point_data(f, t=t - t[0])
+        phase = 2 * np.pi * f * 1e9 * data["time"]
+        data["p0"] = 0.7 + 0.3 * np.sin(phase) + 0.05 * np.cos(2 * phase + 0.4)
+        freqs.append(m.tune_points([data, data], CONTROLS[:2], 1.2, POINT_WINDOW)[0]["f_ghz"])
+    up = m.tune_steps(freqs)
+    down = m.tune_steps(freqs[::-1])
+    assert up == pytest.approx(0.02 * f_ghz, rel=0.1)
+    assert down == pytest.approx(-0.02 * f_ghz, rel=0.1)
+
+
+def test_tune_points_bad_arguments():
     records = [point_data(6), point_data(7)]
     with pytest.raises(m.MeasureError):
-        m.tune_points(records, 1.2, 2 * POINT_LENGTH)
+        m.tune_points(records, CONTROLS[:2], 1.2, 2 * POINT_LENGTH)
     with pytest.raises(m.MeasureError):
-        m.tune_points(records[:1], 1.2, POINT_WINDOW)
+        m.tune_points(records[:1], CONTROLS[:1], 1.2, POINT_WINDOW)
+    with pytest.raises(m.MeasureError, match="2 records"):
+        m.tune_points(records, CONTROLS[:3], 1.2, POINT_WINDOW)
+    with pytest.raises(m.MeasureError, match="ascending"):
+        m.tune_points(records, CONTROLS[1::-1], 1.2, POINT_WINDOW)
 
 
 def write_columns(path, data):
@@ -736,26 +954,114 @@ def write_columns(path, data):
         np.savetxt(handle, rows, fmt="%.12e")
 
 
+def tune_files(tmp_path, records):
+    files = []
+    for k, data in enumerate(records):
+        files.append(str(tmp_path / f"tune_{k}.dat"))
+        write_columns(files[-1], data)
+    return files
+
+
+def tune_args(files, controls=CONTROLS):
+    return ["tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW),
+            "--controls", *map(str, controls)]
+
+
+POINT_NAMES = (["f_ghz"] + ["spacing_deg"] * 5 + ["duty_pct"] * 5
+               + ["out_low_v", "out_high_v", "vtune_v", "vdc_v", "swing_v"])
+
+
 def test_cli_tune(tmp_path):
     freqs = [5, 6, 7, 8, 9, 10, 11, 12]
-    files = []
-    for k, f in enumerate(freqs):
-        files.append(str(tmp_path / f"tune_{k}.dat"))
-        write_columns(files[-1], point_data(f))
-    res = run_cli("tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW))
+    files = tune_files(tmp_path, [point_data(f) for f in freqs])
+    res = run_cli(*tune_args(files))
+    assert res.returncode == 0, res.stderr
+    assert res.stderr == ""
+    figs = figures(res.stdout)
+    assert [n for n, _ in figs] == POINT_NAMES * 8 + [
+        "f_low_ghz", "f_high_ghz", "step_min_ghz", "rail_control_v"]
+    assert values(figs, "f_ghz") == pytest.approx(freqs, rel=2e-3)
+    assert values(figs, "f_low_ghz") == pytest.approx([5.0], rel=2e-3)
+    assert values(figs, "f_high_ghz") == pytest.approx([12.0], rel=2e-3)
+    assert values(figs, "step_min_ghz") == pytest.approx([1.0], abs=0.05)
+    assert values(figs, "rail_control_v") == [0.9]
+
+
+def test_cli_tune_stuck_outputs(tmp_path):
+    freqs = [5, 6, 7, 8, 9, 10, 11, 12]
+    stuck = {2: {2: 0.0}, 6: {4: 1.2}, 7: {j: 0.0 for j in range(5)}}
+    records = [point_data(f, stuck=stuck.get(k)) for k, f in enumerate(freqs)]
+    res = run_cli(*tune_args(tune_files(tmp_path, records)))
     assert res.returncode == 0, res.stderr
     figs = figures(res.stdout)
-    names = [n for n, _ in figs]
-    assert names.count("f_ghz") == 8
-    assert names.count("spacing_deg") == 40
-    assert names.count("duty_pct") == 40
-    assert values(figs, "f_low_ghz") == pytest.approx([5.0], rel=5e-3)
-    assert values(figs, "f_high_ghz") == pytest.approx([12.0], rel=5e-3)
+    assert [n for n, _ in figs] == POINT_NAMES * 8 + [
+        "f_low_ghz", "f_high_ghz", "step_min_ghz", "rail_control_v"]
+    assert values(figs, "f_ghz") == pytest.approx(freqs, rel=2e-3)
+    spacing = np.reshape(values(figs, "spacing_deg"), (8, 5))
+    duty = np.reshape(values(figs, "duty_pct"), (8, 5))
+    for k in range(8):
+        if k in stuck:
+            assert np.all(np.isnan(spacing[k]))
+        else:
+            np.testing.assert_allclose(spacing[k], 72.0, atol=1.0)
+    assert duty[2, 2] == 0.0 and duty[6, 4] == 100.0
+    assert list(duty[7]) == [0.0] * 5
+    np.testing.assert_allclose(duty[2, [0, 1, 3, 4]], 50.0, atol=1.0)
+    assert values(figs, "f_high_ghz") == pytest.approx([12.0], rel=2e-3)
     assert values(figs, "step_min_ghz") == pytest.approx([1.0], abs=0.05)
+    assert values(figs, "rail_control_v") == [0.7]
+    lines = res.stderr.splitlines()
+    assert len(lines) == 3
+    assert "vctrl 0.4 V" in lines[0] and "out2" in lines[0]
+    assert "vctrl 0.8 V" in lines[1] and "out4" in lines[1]
+    assert "vctrl 0.9 V" in lines[2] and "out0, out1, out2, out3, out4" in lines[2]
 
 
-def test_cli_tune_missing_file(tmp_path):
-    write_columns(tmp_path / "tune_0.dat", point_data(6))
-    res = run_cli("tune", str(tmp_path / "tune_0.dat"), str(tmp_path / "tune_1.dat"),
-                  "--vdd", "1.2", "--window", "1.5e-9")
+def test_cli_tune_never_at_the_rails(tmp_path):
+    levels = [(0.3, 0.9)] * 5
+    files = tune_files(tmp_path, [point_data(f, levels=levels) for f in (6, 7, 8)])
+    res = run_cli(*tune_args(files, CONTROLS[:3]))
+    assert res.returncode == 0, res.stderr
+    figs = figures(res.stdout)
+    assert np.isnan(values(figs, "rail_control_v")[0])
+    assert "rail_control_v" in res.stderr
+    assert values(figs, "out_low_v") == pytest.approx([0.3] * 3)
+
+
+@pytest.mark.parametrize("controls", [CONTROLS[:7], CONTROLS + [1.0], CONTROLS[::-1]])
+def test_cli_tune_controls_must_match(tmp_path, controls):
+    files = tune_files(tmp_path, [point_data(f) for f in range(5, 13)])
+    res = run_cli(*tune_args(files, controls))
+    assert res.returncode == 1 and res.stdout == ""
+    assert "control" in res.stderr
+
+
+def test_cli_tune_controls_are_required(tmp_path):
+    files = tune_files(tmp_path, [point_data(6), point_data(7)])
+    res = run_cli("tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW))
     assert res.returncode != 0 and res.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["no_p0", "no_vtune", "no_out3", "garbled", "missing",
+                                  "flat_p0"])
+def test_cli_tune_fails(tmp_path, case):
+    files = tune_files(tmp_path, [point_data(6), point_data(7)])
+    if case == "missing":
+        files[1] = str(tmp_path / "absent.dat")
+    elif case == "garbled":
+        Path(files[1]).write_text(BAD_FILES["garbled"])
+    else:
+        data = point_data(7)
+        if case == "flat_p0":
+            data["p0"] = np.full_like(data["time"], 0.7)
+        else:
+            del data[case[3:]]
+        write_columns(files[1], data)
+    res = run_cli(*tune_args(files, CONTROLS[:2]))
+    assert res.returncode == 1 and res.stdout == ""
+    assert "measure.py tune" in res.stderr
+
+
+def test_none_figure_prints_nan(capsys):
+    m._emit([("spacing_deg", None), ("f_ghz", 8.0)])
+    assert capsys.readouterr().out == "spacing_deg = nan\nf_ghz = 8\n"
