@@ -19,7 +19,7 @@ xtailcb ctrl_tail iref vss vss sg13_lv_nmos w=2.2u l=1u ng=1
 xtailrc ref_source iref ref_tail vss sg13_lv_nmos w=5.5u l=0.5u ng=1
 xtailrb ref_tail iref vss vss sg13_lv_nmos w=2.2u l=1u ng=1
 
-* 2 uA bias for the level shift and the floor
+* 2 uA bias for the floor and the standing currents
 xbiasc pbias iref nbias vss sg13_lv_nmos w=1u l=0.5u ng=1
 xbiasb nbias iref vss vss sg13_lv_nmos w=0.4u l=1u ng=1
 xbiasd pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
@@ -44,6 +44,13 @@ xrpair ctrl_source ref_source vss rppd w=1u l=40u
 xpa fold fold vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 xpb sum fold vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
 
+* standing current in the fold mirror, 2 uA
+* At 0.2 V the pair leaves the fold mirror 60 nA or less, and its gate node then
+* took microseconds to follow a step. The subtraction mirror carries twice this
+* current, so both copies cancel in sum.
+xstandc fold iref nstand vss sg13_lv_nmos w=1u l=0.5u ng=1
+xstandb nstand iref vss vss sg13_lv_nmos w=0.4u l=1u ng=1
+
 * converter, lower range
 * The signal leg loses current as vctrl rises and its twin with the gate at vss
 * does not, so the difference rises from the bottom of the range at every corner.
@@ -59,27 +66,40 @@ xptwin sum vss ptwin ptwin sg13_lv_pmos w=4u l=0.5u ng=2
 * subtraction mirror 1:1
 xda dsig dsig vss vss sg13_lv_nmos w=4u l=1u ng=2
 xdb sum dsig vss vss sg13_lv_nmos w=4u l=1u ng=2
+* standing current, 4 uA, which also keeps dsig fast once xpsig is off near 0.9 V
+xstandd dsig pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 
 * floor, 0.25 uA
 xfloor sum pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 
 * sink mirror 1:2 per replica finger, drain-matched
-* At the top of the range vtune falls to 0.05 to 0.07 V at the slow corners, so
+* At the top of the range vtune falls to 0.05 to 0.06 V at the slow corners, so
 * the output runs in triode. A diode input would then lose up to 40% of the copy.
 * Instead the input drain (sum) is held at vtune. xshift sits on vtune and
-* xsense on sum at the same current density, and xsense turns the difference
-* into the common gate (drive). Where vtune rises above the gate drive, near
-* the bottom of the range, the loop gives up gracefully and xsense only
-* closes a diode around xxa.
-xlevel shift pbias vdd vdd sg13_lv_pmos w={8u*rep_fingers} l=2u ng={4*rep_fingers}
-xsensep drive pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-* long, so the offset between sum and vtune stays within a few mV
-xshift shift shift vtune vss sg13_lv_nmos w={8u*rep_fingers} l=4u ng={4*rep_fingers}
-xsense drive shift sum vss sg13_lv_nmos w=4u l=4u ng=2
+* xsense on sum, and xsense turns the difference into the common gate (drive).
+* Where vtune rises above the gate drive, near the bottom of the range, the loop
+* gives up gracefully and xsense only closes a diode around xxa.
+* In triode drive moves sum and vtune almost alike, so little loop gain is left
+* at the top at the slow corners. The level shift therefore takes its bias from
+* the fold mirror, 10 and 5 uA at the top and a few hundred nA at the bottom,
+* where the bias would otherwise leak into the replica.
+xlevel stack fold vdd vdd sg13_lv_pmos w={8u*rep_fingers} l=0.5u ng={4*rep_fingers}
+xsensep drive fold vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+* xstack and xcasc hold the drain of xsense one V_GS above sum, as the drain of
+* xshift is above vtune, so short devices keep the offset between sum and vtune
+* small and the shift node fast.
+xshift shift shift vtune vss sg13_lv_nmos w={8u*rep_fingers} l=0.5u ng={4*rep_fingers}
+xstack stack stack shift vss sg13_lv_nmos w={8u*rep_fingers} l=0.5u ng={4*rep_fingers}
+* 7.5% wider than half of xshift, which holds sum 0.5 to 3 mV above vtune at 0.9 V
+* at the slow corners. At exactly half, vtune falls to 0.03 to 0.04 V there, where
+* the loop has too little gain to settle within 50 ns.
+xsense middle shift sum vss sg13_lv_nmos w=4.3u l=0.5u ng=2
+xcasc drive stack middle vss sg13_lv_nmos w=4u l=0.5u ng=2
 * xshift sinks twice xsense's current into vtune, which cancels the bias that
 * xsense adds to the input, so the replica sees only the converter and the floor
-xxa sum drive vss vss sg13_lv_nmos w=20u l=1u ng=10
-xxb vtune drive vss vss sg13_lv_nmos w={40u*rep_fingers} l=1u ng={20*rep_fingers}
+* 0.25 um long, which keeps the gate capacitance on drive near 30 fF
+xxa sum drive vss vss sg13_lv_nmos w=5u l=0.25u ng=5
+xxb vtune drive vss vss sg13_lv_nmos w={10u*rep_fingers} l=0.25u ng={10*rep_fingers}
 
 * replica, same finger as the tuning devices
 xrep vtune vtune vdd vdd sg13_lv_pmos w={1u*rep_fingers} l=0.13u ng={rep_fingers}
