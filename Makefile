@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tables size run check test signoff pending plots clean
+.PHONY: setup tables size ring speed run check test signoff pending crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,11 +19,24 @@ tables: setup
 size: setup
 	$(PYTHON) design/size.py
 
-# the whole circuit at typical: start-up, tuning staircase and power, figures printed
+# the ring with fro_tune at the eight control points at every corner
+ring: setup
+	$(PYTHON) design/ring.py
+
+# stage-by-stage speed estimate of the phase buffer
+speed: setup
+	$(PYTHON) design/buffer_speed.py
+
+# every bench of the whole circuit at typical, figures printed
+# signoff sim exits non-zero on a missed row, so the loop carries on and the
+# target fails at the end, naming the benches that missed a row or did not run.
 run: setup
-	signoff sim signoff/fro.toml startup --corner tt
-	signoff sim signoff/fro.toml tune --corner tt
-	signoff sim signoff/fro.toml power --corner tt
+	@missed=""; for bench in startup tune power bufloop tunebias; do \
+	  echo "== signoff sim signoff/fro.toml $$bench --corner tt"; \
+	  signoff sim signoff/fro.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "== missed a row or failed:$$missed"; exit 1; fi; \
+	echo "== no bench missed a row at tt"
 
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -40,6 +53,10 @@ pending:
 	@cat signoff/pending
 
 check: test signoff
+
+# the crossings of the specification's ranges, run once outside CI; results go in the datasheet
+crossings: setup
+	signoff run crossings/fro_crossings.toml
 
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

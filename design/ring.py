@@ -138,10 +138,10 @@ def main():
     corners = args.corner or list(CORNERS)
     if args.control and args.current:
         parser.error("give --current or --control, not both")
-    if args.control:
-        points = [("control", v) for v in args.control]
+    if args.current:
+        points = [("current", i) for i in args.current]
     else:
-        points = [("current", i) for i in args.current or ["5u", "60u", "100u"]]
+        points = [("control", v) for v in args.control or [f"{0.2 + 0.1 * k:.1f}" for k in range(8)]]
     with tempfile.TemporaryDirectory(prefix="fro_ring_") as scratch:
         tasks = [(c, source, value, args.load, scratch) for c in corners for source, value in points]
         with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
