@@ -46,11 +46,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", type=Path, default=ROOT / "build/signoff/fro/spec")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff/fro.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/fro.toml",
+                        help="the configuration, whose own [[spec]] rows (budgets) follow the locked ones")
     parser.add_argument("--run", required=True, help="the run named under the table")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/results.rst")
     args = parser.parse_args()
 
     rows = tomllib.loads(args.limits.read_text())["spec"]
+    rows += tomllib.loads(args.config.read_text()).get("spec", [])
     values = defaultdict(list)
     with (args.spec / "values.csv").open() as handle:
         for record in csv.DictReader(handle):
@@ -79,7 +82,8 @@ def main():
         lines.append(f"     - {status.get(row['about'], 'not run')}")
     lines += ["", f"Worst value at each corner over the control points, from {args.run}."
               " An empty cell is a corner that the row does not cover or a figure that was not"
-              " measured.", ""]
+              " measured. The rows after the two stretch rows are the plan's budgets, held as rows"
+              " of the project's own (signoff/fro.toml).", ""]
     args.out.write_text("\n".join(lines))
     return 0
 
