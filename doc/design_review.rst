@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand against the PDK's model files and reported only faults they could show. A
-second reading of the plan added case S1. The table gives each failing case, its severity, the fix
-taken into the plan (or the reason for none), the test or run that covers it, and its status in the
-runs named in the datasheet.
+second reading of the plan added case S1. After the first build the circuit itself was read as a
+designer would, and two further reviewers and two feasibility runs went through the revised
+buffer. That round added cases R10 to R27. The table gives each failing case, its severity, the
+fix taken into the plan (or the reason for none), the test or run that covers it, and its status
+in the runs named in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +104,8 @@ runs named in the datasheet.
      - moderate
      - Ratio f(0.9 V) / f(0.2 V) of 2.3 or more at every corner.
      - Bench ``tune`` (tune_low at fast, tune_high at slow).
-     - The ratio is 2.05 at tt, 2.35 at slow, 2.54 at slow_cold and 1.89 at fast, and f at 0.2 V
-       is 5.48 GHz at fast (``design/ring.py --control``, no buffers). The full-scale current now
+     - The ratio is 2.01 at tt, 2.32 at slow, 2.55 at slow_cold and 1.83 at fast, and f at 0.2 V
+       is 5.57 GHz at fast (bench ``tune`` at p0, whole run of 2026-12-25). The full-scale current now
        follows the reference (``doc/failures.rst``). The 2.3 target is missed at tt and fast, but
        both ends of the range are held at every corner.
    * - R9
@@ -112,8 +114,9 @@ runs named in the datasheet.
      - moderate
      - Budget 1.45 ps rms: ring 1.0 ps, buffers 1.05 ps.
      - Bench ``mismatch`` (mismatch_01 to mismatch_40).
-     - Open. The spacing spreads 1.76 to 2.24 ps (sigma of 30 samples at tt), so three of the
-       five rows are missed. The shares of the ring and of the buffers have not been separated yet.
+     - Rows met: 1.28 to 1.62 ps (sigma of 30 samples at tt, whole run of 2026-12-25). The 1.45 ps
+       budget is missed on two pairs and the buffers' share (1.27 to 1.85 ps) is over its 1.05 ps;
+       see R14 for the split.
    * - S1
      - gmR peaks inside the tuning range but is checked only at its ends. At the fast corner the
        tuning PMOS is saturated at mid control, so it adds current but little conductance and gmR
@@ -126,3 +129,183 @@ runs named in the datasheet.
        2.05 at 0.7 V and 1.98 at 0.9 V (``design/ring.py --control``), so the peak is inside the
        range, though below 2.6. ``size.py`` shows the same shape. The rule is part of the pending
        model bench.
+   * - R10
+     - The buffer cannot restore CMOS levels at the slow corners. At slow and 0.9 V the core swings
+       0.32 to 0.96 V at 8.9 GHz while the outputs sit at vdd; an 11-stage ring of sg13_lv
+       inverters runs at 37 ps a stage at slow, so half a period at 8.9 GHz is 1.5 fanout-of-one
+       delays.
+     - serious
+     - Stated in the plan as a device limit: the buffer meets every row at tt and fast and goes as
+       far as it can at slow and slow_cold, where its best figures are recorded. The frequency
+       rows measure the oscillator at node p0.
+     - Rows duty, phase_spacing and startup at slow and slow_cold; bench ``tune`` prints the
+       output levels at every point and the highest control voltage at which the outputs reach
+       10% and 90% of vdd (rail_control_v).
+     - Open, recorded in ``doc/failures.rst`` (slow corners). At slow and at slow_cold the outputs
+       reach the rails up to 0.4 V control (4.63 and 4.14 GHz at p0); above 0.5 V they sit at vdd
+       at slow and at 0 V at slow_cold (bench ``tune`` in the whole run of 2026-12-25).
+   * - R11
+     - Start-up at tt and 0.9 V misses 2 ns. The core is at full swing after 0.3 ns, but its node
+       mean falls from 0.74 to 0.62 V, both coupling networks pass that step on, and the outputs
+       sit at one rail to the end of the 3 ns run.
+     - serious
+     - The buffer must keep switching through the common step, for example with a slicer comparing
+       p[k] with p[k+2], or a first coupling that settles while its stage switches.
+     - Rows main_tt and startup at tt and fast.
+     - Open at tt and 0.9 V (3 ns in the 3 ns run; 3.61 ns in a 6 ns copy of the deck); met at tt
+       and 0.2 V (0.90 ns) and at fast (0.54 and 0.45 ns). A pair comparing p[k] with p[k+2]
+       removes the step at the slicer, but no inverter chain found follows 9 GHz at tt fast enough
+       to lock within 2 ns (``doc/failures.rst``, buffer at the top of the range at tt).
+   * - R12
+     - mode144_growth read exactly 1 at fast and 0.9 V, because the wanted mode reaches 5 mV within
+       one period of the kick and the window reached back to the kick.
+     - moderate
+     - The figure must show the reverse mode's decay; a figure pinned at 1 is a measurement
+       fault (see R20 for the fix taken).
+     - Row reverse_decays at fast; tests of ``benches/measure.py``.
+     - Fixed with R20: 0.309 at fast and 0.9 V, 0.144 at 0.2 V (``signoff sim signoff/fro.toml
+       startup --corner fast``).
+   * - R13
+     - gmR is 1.05 at slow and 0.9 V, under the 1.2 floor, and at most 2.05 at fast; the spread of
+       1.95 fits the window's 2.17, so the floor is a matter of centring.
+     - serious
+     - Centre gmR about 15% higher at every point, traded against the frequency at slow.
+     - Row gain_window (bench ``model``); ``design/ring.py`` at the eight control points at every
+       corner.
+     - Open. Three stages were tried; each gains about as much gmR as it loses frequency at slow
+       (``doc/failures.rst``, gain window). The model bench is not built yet.
+   * - R14
+     - The spacing's mismatch spread is 2.17, 2.08 and 2.24 ps on three pairs at tt, against 2 ps
+       and a 1.45 ps budget, and the shares of the ring and the buffers are unknown.
+     - moderate
+     - Split the shares by drawing mismatch in one part only, and cut the larger.
+     - Rows mismatch_01 to mismatch_40; the split runs, recorded.
+     - Met: 1.62, 1.62, 1.31, 1.28 and 1.47 ps (bench ``mismatch``, 30 samples, whole run of
+       2026-12-25). The split, on the buffer before its resize, ran ``signoff sim
+       signoff/fro.toml mismatch --corner tt`` in scratch copies of the project in which the
+       other part's devices carry the kit's mm_ok=0 (no mismatch), each followed by an idle copy
+       with mm_ok=1 so that every other device draws the same numbers (core node levels equal to
+       1e-11 V at the operating point): whole 2.17, 2.08, 1.76, 1.98 and 2.24 ps; core only 0.36
+       to 0.48 ps; buffers only 1.66 to 2.17 ps; within the buffers, slicer 0.67 to 1.00 ps, the
+       gain stages 0.91 to 1.14 ps, restoring stage, predriver and driver 1.24 to 1.62 ps. The buffers' restoring
+       stage, predriver and driver carried the largest share and were widened; the slicer, about a
+       fifth of the buffers' variance, grew as far as the input-load budget allows. After the
+       resize the buffers alone give 1.27 to 1.85 ps, still over their 1.05 ps budget, which the
+       whole row does not need. The kit draws the 2 nm length mismatch once per instance whatever
+       its area, which bounds what widening buys.
+   * - R15
+     - The start-up bench runs at 8.99 GHz at tt and 0.9 V against 9.38 GHz in the tuning bench,
+       and a 0.7 to 0.9 V control step takes about 200 ns to settle at slow.
+     - moderate
+     - Budget: a 0.1 V control step settles to 1% within 50 ns at every corner (not a locked row).
+     - Bench ``tunebias`` prints the settling time of vtune at every corner.
+     - Met after a fix of fro_tune (``doc/failures.rst``): the worst 0.1 V step settles in 27 ns
+       at tt, 31 ns at slow, 25 ns at slow_cold and 26 ns at fast, against 450 to 713 ns before
+       (bench ``tunebias`` at each corner).
+   * - R16
+     - A resistor-loaded NMOS stage loaded by a copy of itself gains only about 1.3 at 8.9 GHz at
+       slow, so the gate of the output inverter sees at most 0.66 V p-p.
+     - serious
+     - The plan no longer relies on linear gain stages ahead of the inverters.
+     - The slow-corner record (R25).
+     - Taken into the plan. The present buffer has no resistor-loaded stage.
+   * - R17
+     - An output inverter of 6.4/12.8 um into 30 fF needs about +-0.45 V at its gate to switch
+       within half a period at slow.
+     - serious
+     - Stated in the plan as the slow-corner limit.
+     - Rows duty and phase_spacing at slow and slow_cold.
+     - Open, as R10.
+   * - R18
+     - A DC-coupled copy of a core stage trips at 0.589 V at slow while the core's centre is at
+       0.64 V, which alone moves the duty by 5%, and the core's rest level moves from 0.604 to
+       0.741 V over tuning.
+     - serious
+     - Ruled out: every slicer sits at its waveform's mean (self-biased) or at the crossing of two
+       nodes.
+     - Row duty at every corner.
+     - Held: both slicers of ``fro_buf`` are AC-coupled and self-biased.
+   * - R19
+     - A buffer input of 7.5 fF on a 75 fF node takes slow at 0.9 V from 8.93 to about 8.5 GHz,
+       and to about 7.7 GHz after extraction.
+     - serious
+     - Input load at most 5.5 fF a node, every buffer input included, with f(0.9 V, slow) of
+       9.0 GHz or more on the schematic with the buffers attached; every node carries the same
+       load.
+     - Bench ``tune`` at slow (node p0) and bench ``inload`` at every corner; the extracted core
+       later.
+     - Open by 0.02 GHz and 0.35 fF: 8.98 GHz at p0 at slow and 0.9 V with the buffers attached
+       (bench ``tune``), and each node's buffer takes 5.30 fF at tt, 4.72 at slow, 4.67 at
+       slow_cold and 5.85 fF at fast (bench ``inload``), whole run of 2026-12-25; rows f_slow_loaded
+       and input_load of the project's own. Every node carries one identical buffer. A narrower
+       slicer meets both but moves the duty at slow_cold out of its limits
+       (``doc/failures.rst``, buffer input load).
+   * - R20
+     - The first fix of R12 misread its cause: the 144-degree component falls to 0.39 of its start
+       inside the 5 mV window, and the figure read 1 because its envelope was a maximum over a
+       window reaching back to the kick.
+     - serious
+     - Keep the 5 mV window and take the 144-degree amplitude sample by sample from the spatial
+       DFT of v - v_op.
+     - A test of ``benches/measure.py`` with the linear model's rates at gmR 2.02 and alpha 2,
+       which must read 0.39 +- 0.05; row reverse_decays at fast.
+     - Fixed. The test reads 0.389; the derivation gives exp(-0.614 x 1.536) = 0.389.
+   * - R21
+     - A slicer and two resistor-loaded drivers take 3.3 mW a phase, 20.7 mW in all; self-biased
+       stages draw 1.23 times more at tt than at slow.
+     - serious
+     - Power budget by stage; tails copied from iref where a stage needs static current.
+     - Row power; bench ``power`` prints the split into core, buffers and bias.
+     - Row met: 15.38 mW at tt and 8 GHz, of which the core takes 7.09 mW, the buffers 7.97 mW
+       and the bias 0.32 mW (bench ``power``, whole run of 2026-12-25). The core is over its 4 mW
+       budget, which assumed 3.6 mW; the buffers and the bias are within theirs.
+   * - R22
+     - A resistor-loaded last driver cannot put 0.9 V p-p on the inverter's gate at slow.
+     - serious
+     - As R17.
+     - As R17.
+     - Open, as R10.
+   * - R23
+     - Switched resistor-loaded stages have unlike edges, about 10 ps a stage at slow, so a slicer
+       and two drivers leave about 41% duty.
+     - serious
+     - Any stage ahead of the inverters keeps its edges alike or is followed by a self-biased,
+       re-centring stage.
+     - Row duty.
+     - Held: the present buffer has no resistor-loaded stage.
+   * - R24
+     - A pair comparing p[k] with p[k+2] through a resistor tail has no headroom at slow_cold, and a
+       0.12 V common step moves the low time of its output from 31 to 42%.
+     - serious
+     - Both inputs AC-coupled and biased from a replica leaving 0.2 V across the tail, or
+       self-biased inverters comparing the two nodes.
+     - Rows duty and main_tt.
+     - Tried at tt only, with AC-coupled gates and a tail copied from iref (0.12 to 0.17 V across
+       the tail); not kept, see R11.
+   * - R25
+     - Three buffers sized for the power row reached at best 0.49 to 0.60 V at slow and never 10%
+       and 90% of vdd at 8.9 GHz at slow or slow_cold.
+     - serious
+     - The slow corners are stated as a device limit; their best figures and the attempts are
+       recorded.
+     - Rows duty and phase_spacing at slow and slow_cold; ``doc/failures.rst``.
+     - Recorded (``doc/failures.rst``, slow corners).
+   * - R26
+     - ``make run`` stopped at the first missed row, so a new user never saw the tuning and power
+       figures.
+     - moderate
+     - The command runs every bench and prints every figure, then exits non-zero if a row missed.
+     - Running ``make run`` on a clean clone.
+     - Fixed: ``make run`` runs startup, tune, power, bufloop and tunebias at tt, prints every
+       figure, and then exits non-zero naming the benches that missed a row (startup, at 0.9 V).
+   * - R27
+     - With power ignored, the best buffer found meets the outputs' levels and duty only up to
+       5.5 GHz at slow and 5.0 GHz at slow_cold; the self-biased inverter's gain falls below 1 near
+       5 GHz at slow.
+     - serious
+     - Recorded as the slow-corner bound of the specified buffer.
+     - Rows startup, duty and phase_spacing at slow and slow_cold; ``design/buffer_speed.py``.
+     - Recorded. ``design/buffer_speed.py`` (``make speed``) puts the weakest stage's small-signal
+       unity-gain frequency at its trip point at 2.37 GHz at slow and 1.34 GHz at slow_cold, with
+       on-current slew limits of 6.7 GHz and up, so no stage-by-stage estimate promises more than
+       the 5.5 GHz bound and no further buffer was drawn for the slow corners.

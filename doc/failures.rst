@@ -59,7 +59,8 @@ At the top of the range vtune falls to 0.06 V at the slow corners, so the output
 mirror runs in triode. With a diode input the copy fell to 1.18 at 0.9 V at slow. The input drain
 is now held at vtune by a level-shift loop (xshift on vtune, xsense on the input, at equal current
 density), and the copy stays near 2 at every corner. With 1 um level-shift devices the input sat 5
-mV above vtune at slow, which cost 5% of the current, so they are 4 um long. The loop's bias first
+mV above vtune at slow, which cost 5% of the current, so they were made 4 um long. That made the
+loop slow (see the entry on settling below), and they are now 0.5 um long with matched drains. The loop's bias first
 leaked into the floor, where the loop cannot hold (9.6 uA in the replica at 0.2 V at fast), so
 xshift now sinks twice the bias of xsense, which cancels it, and a separate 0.25 uA source sets the
 floor. The replica current at 0.2 V is 4.0 to 7.7 uA over the corners (bench ``tunebias``).
@@ -74,21 +75,25 @@ fast, against a budget of 0.1 V (exploratory runs of fro_tune driving the ring, 
 the budget at tt would take 120 to 130 uA and about 10 GHz, which the buffers cannot follow. The
 budget is not a locked row, and it stays open (see the design review, case R1).
 
-Tuning bias settles slowly near the top at the slow corners
------------------------------------------------------------
+Tuning bias settled slowly at both ends of the range
+----------------------------------------------------
 
-A step from 0.7 to 0.9 V at slow takes about 200 ns to settle within 1%, because the replica is
-near its limit (vtune about 0.06 V) and the level-shift loop has little gain there. Steps at tt
-and fast settle in 40 to 60 ns with about 5% overshoot. Every point of the tuning bench starts from
-its own operating point, so no row sees this, but a loop around fro must allow for it.
-
-Tuning bias settles slowly at the bottom of the range
------------------------------------------------------
-
-The first tuning bias took up to 50 ns to settle within 1% after a 0.1 V control step near 0.2 V,
-because its mirrors run at a few uA with large gates. A staircase bench with 5.5 ns steps would
-have measured the frequency before it settled. The tuning bench now runs each control point from
-its own operating point.
+Bench ``tunebias`` steps the control in 0.1 V steps from 0.2 to 0.9 V and back and prints the
+worst time for vtune to settle within 1% of its change. With the first tuning bias it read
+549 ns at tt, 713 ns at slow, 583 ns at slow_cold and 450 ns at fast, against a 50 ns budget
+(design review, case R15). Mid-range steps took 20 to 50 ns. Two nodes were slow. At the bottom of
+the range the NMOS pair leaves the fold mirror 60 nA or less, so its 58 fF of gate charged through
+about 0.15 uS, a time constant near 0.4 us. At the top at the slow corners the sink mirror runs in
+triode at 0.06 V, where its gate moves sum and vtune almost alike, so the level-shift loop kept a
+tenth of its gain, and its 4 um long devices and 1 um long mirror put about 0.5 pF on its gate
+(about 240 ns). The fix keeps 2 uA standing in the fold mirror and 4 uA in the subtraction mirror,
+which cancel in the sum; takes the level-shift bias from the fold mirror, so it rises to 10 uA at
+the top; shortens the sink mirror to 0.25 um and the level-shift devices to 0.5 um, with a stacked
+diode and a cascode so that both sides of the level shift see the same drain voltage; and makes
+xsense 7.5% wider than half of xshift, which holds sum a few mV above vtune at the top. settle_ns
+now reads 27 ns at tt, 31 ns at slow, 25 ns at slow_cold and 26 ns at fast, and vtune at 0.9 V is
+still 0.05 to 0.06 V at the slow corners (bench ``tunebias`` at each corner). Every point of the
+tuning bench still starts from its own operating point.
 
 Floor current too high in the tuning bias
 -----------------------------------------
@@ -136,7 +141,7 @@ These were scratch runs of one buffer with an ideal source, not kept in the proj
 Buffer re-centred in two segments misses start-up at the top of the range
 -------------------------------------------------------------------------
 
-The third attempt, now in ``ip/fro_buf.sp``, cuts the chain after three stages with a second
+The third attempt, whose structure ``ip/fro_buf.sp`` keeps with later sizes, cuts the chain after three stages with a second
 cmim and a second self-biased inverter. In steady state it works over the whole range at tt and
 fast: duty 46.4 to 50.5% and spacing 71.99 to 72.01 degrees from 4.73 to 9.38 GHz at tt (bench
 ``tune`` in the run named in the datasheet). It fails start-up at tt and 0.9 V. The core's node
@@ -148,10 +153,251 @@ from a diode-connected replica instead of its own output settles faster but cost
 correction of the feedback (15.6% duty at tt in bench ``tune``). Shorter feedback resistors load
 the slicer and cut its gain (scratch runs of the start-up deck, not kept).
 
-At the slow corners the buffer follows the core only to about 4.8 GHz at slow and not at all at
+At the slow corners the buffer of that time followed the core only to about 4.8 GHz at slow and not at all at
 slow_cold, even at 3.6 GHz (bench ``tune``, node p0 against out0 at each control point). The
 slicer's trip point there is 0.547 V (bench ``bufloop``), where cold slow devices carry little
 current. The core itself reaches 8.93 GHz at
 slow and 0.9 V. Restoring CMOS levels at 8 GHz and above at these corners needs a faster first
 stage than a self-biased inverter, for example a resistor-loaded NMOS stage like the core's ahead
 of the inverters, which changes the plan. The rows stay open (see the pending list).
+
+Buffer cannot follow the top of the range at tt
+-----------------------------------------------
+
+The fourth attempt looked for a buffer that locks within 2 ns at tt and 0.9 V, where the core runs
+at 9.0 GHz in the start-up bench and 9.4 GHz in the tuning bench. It did not find one, and the
+present buffer stays. The runs were scratch decks (the start-up deck with a candidate buffer, and
+a chain driven by a sine through 700 Ohm for the core node's source), not kept in the project.
+
+The limit is the inverter itself. A self-biased 2/4.4 um inverter at its trip point, loaded by
+copies of itself, has a small-signal unity-gain frequency of 11.0 GHz at a fanout of 1, 8.4 GHz
+at 1.5 and 6.8 GHz at 2 at tt (AC analysis), so no stage with a fanout above about 1.2 amplifies
+at 9 GHz. The second segment of the buffer of that time, driven by an ideal 9.4 GHz sine of 1.0 V p-p,
+reached 0.045 to 1.016 V, short of the 1.08 V that t_lock_ns asks for. The plan's bound at slow
+(5.5 GHz, design review R27), scaled by the ratio of the fanout-of-one delays at slow and tt (37
+and 23 ps), gives about 8.8 GHz at tt, which is where the core runs.
+
+What was tried, each on the start-up deck at tt and 0.9 V:
+
+- An NMOS pair comparing p[k] with p[k+2] (AC-coupled gates, a tail copied from iref, an rppd
+  load) ahead of the present slicer. The slicer's gate no longer sees the core's common step, but
+  the inverter chain behind it is pinned for about 0.7 ns while the amplitude grows, and the pair's
+  output reaches only 0.6 V p-p, against 0.8 V p-p at the core node.
+- A star node joining the five slicers' bias resistors, which the five phases hold at AC ground.
+  The slicers' gates re-centre within 0.15 ns of the core reaching full swing, but the star's
+  resistors load the slicer outputs and the chain loses swing.
+- Chains cut into three to five segments, each an AC-coupled self-biased stage and one
+  DC-coupled stage, with fanouts of 1.2 to 1.45. In steady state the best reaches -0.05 to 1.25 V
+  at 9.0 GHz, but the bias transient of each segment passes to the next, and the outputs lock only
+  after 4.4 ns (best of about 200 candidates, none within 3 ns). The same chain misses start-up at
+  tt and 0.2 V, where the present buffer locks in 0.89 ns.
+- Long DC-coupled chains of fanout 1.2 to 1.3 after the slicer drift to a rail, and a chain of
+  self-biased stages only settles at about 0.4 V p-p, because each coupling loses more than the
+  stage gains.
+- An NMOS pair into a PMOS mirror without a tail, and two chains with cross-coupled keepers at
+  ratios of 0.1 to 0.5. The mirror node swings only 0.3 V and its output sits low. The keepers
+  latch.
+
+The buffer was then resized against mismatch (slicer 1.56/2.73 um, restoring stage 4.6/8.42 um,
+predriver 5.42/9.92 um, second coupling about 140 fF). In bench ``tune`` at tt and 0.9 V its outputs
+now reach 0.00 to 1.14 V (worst of five) with 48.2% duty, inside 10 and 90% of vdd. In a 6 ns copy of
+the start-up deck it locks after 3.61 ns: the outputs sit low from 0.3 to 1.2 ns while the core's
+common step passes the first coupling, sit high to about 1.5 ns, and then their low level falls
+from 0.9 V to 0.1 V by 3.5 ns while the core, the first segment and the second coupling's swing
+are already steady. At 9.3 GHz the last three stages turn a change of a few tens of millivolts in
+the second segment's centre into most of the output swing, so the second coupling's last settling
+sets the lock. Three changes were tried on that deck (scratch runs, not kept):
+
+- the second feedback resistor halved: 3.61 ns, unchanged, so its time constant is not the limit;
+- the second loop fed back from the output instead of the restoring stage, which centres the
+  output's own duty: the outputs swing rail to rail after 1 ns, but the chain divides by three
+  (322 ps period) and never locks; with four times the resistance, 3.62 ns;
+- the two gain stages 15 to 60% wider: 3.82 to 4.15 ns, since the slicer's edge slows.
+
+main_tt and startup at tt and 0.9 V stay open with the 3 ns of the 3 ns run (see the pending
+list). A buffer that meets this row needs gain at 9 GHz that sg13_lv inverters do not have, for
+example CML stages ahead of a final inverter, at a power and a plan change not made here.
+
+Gain window against the frequency at slow
+-----------------------------------------
+
+The design review (case R13) asks for gmR about 15% higher at every control point, if the
+frequency at slow allows it. With fro_tune driving the ring (``design/ring.py``, all eight control
+points at every corner, 5 fF of buffer and wire on every node), the present stage gives gmR of 1.05
+to 1.50 at slow, 1.15 to 1.67 at slow_cold, 1.55 to 1.80 at tt and 1.79 to 2.05 at fast, and
+8.45 GHz at slow and 0.9 V. Three stages were tried in a scratch copy of the core (``ring.py
+--control 0.2 --control 0.9`` at slow, tt and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - gmR at slow, 0.9 V
+     - f at slow, 0.9 V (GHz)
+     - f at fast, 0.2 V (GHz)
+     - gmR at fast, 0.9 V
+   * - present: direct 6 um, forward 12 um, rppd 6 squares, tuning PMOS 12 fingers
+     - 1.05
+     - 8.45
+     - 5.48
+     - 1.98
+   * - NMOS devices 15% wider
+     - 1.18
+     - 7.66
+     - 5.12
+     - 2.12
+   * - NMOS devices 15% wider, rppd 7 squares
+     - 1.17
+     - 7.37
+     - 4.67
+     - 2.10
+   * - tuning PMOS 10 fingers, rppd 5 squares
+     - 1.15
+     - 8.13
+     - 6.13
+     - 2.04
+
+Every step toward the 1.2 floor costs about as much frequency at slow as it gains in gmR, because
+the node capacitance is 66 to 70% NMOS gate (``design/size.py``) and gmR over RC is set by the
+NMOS's own gm/C at the node level. The frequency at slow is already below the 9.0 GHz budget, so
+the present stage stays. gain_window is judged by the model bench, which is not built yet; a
+regulated core rail remains the plan's fallback. These runs used the tuning bias before its settling
+fix; after it, ``make ring`` gives gmR of 1.04 to 1.50 at slow, 1.13 to 1.66 at slow_cold, 1.54 to
+1.80 at tt and 1.79 to 2.05 at fast, and 8.54 GHz at slow and 0.9 V.
+
+Buffer input load against the frequency at slow
+-----------------------------------------------
+
+The plan's budget for the load on a core node is 5.5 fF a buffer input in the wanted mode, with at
+least 9.0 GHz at slow and 0.9 V on the schematic with the buffers attached (design review, case
+R19), so that a 10% extraction loss still leaves 8 GHz. After the resize against mismatch the
+buffer's input takes 5.30 fF at tt, 4.72 at slow, 4.67 at slow_cold and 5.85 fF at fast (bench
+``inload``, in the running ring at 0.9 V control), and slow runs at 8.98 GHz at p0: both budgets
+are missed, by 0.35 fF at fast and by 0.02 GHz. Four slicers were tried (``signoff run
+signoff/fro.toml`` whole, or ``signoff sim signoff/fro.toml tune`` at one corner, in scratch copies
+of the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer (NMOS/PMOS um)
+     - input load, fF
+     - f at slow, 0.9 V (GHz)
+     - duty at slow_cold, 0.2 to 0.4 V
+     - duty at tt
+     - other
+   * - 1.56/2.73 (present)
+     - 4.67 to 5.85
+     - 8.98
+     - 54.1 to 54.8%
+     - 48.2 to 50.1%
+     - start-up at slow and 0.2 V 1.88 ns; mismatch 1.62 ps
+   * - 1.40/2.46
+     - 4.32 to 5.28
+     - 9.002
+     - 58.1 to 60.8%
+     - 47.9 to 50.1%
+     - start-up at slow and 0.2 V 2.12 ns (6 ns copy of the deck); mismatch 1.69 ps
+   * - 1.40/2.62
+     - not run
+     - not run
+     - outputs short of the rails from 0.2 V
+     - 49.5 to 50.6%
+     -
+   * - 1.40/2.30
+     - not run
+     - not run
+     - 53.1 to 54.2%
+     - 43.3 to 49.9%, outside 45 to 55% at the top
+     -
+
+A smaller first coupling (31 instead of 37 fF, present slicer) gained nothing (8.976 GHz). Near its
+speed limit the chain turns a small change of the slicer's edge or ratio into several percent of
+duty, and no ratio of the narrower slicer keeps both tt and slow_cold inside 45 to 55%. The
+narrower slicer would meet both budgets, but it moves the locked duty row out of its limits at
+slow_cold from 0.2 to 0.4 V and start-up at slow and 0.2 V past 2 ns, where the present one meets
+them; 8.98 GHz less 10% is still 8.08 GHz. The present slicer stays, and the two budget rows of the
+project's own (input_load, f_slow_loaded) stand open in the pending list with these figures.
+
+Slow corners: record of the present buffer
+------------------------------------------
+
+The plan states the slow corners as a limit of sg13_lv at 1.08 V (design review, cases R10 and R16
+to R27). The present buffer's best figures there, from bench ``tune`` in the whole run of
+``signoff run signoff/fro.toml`` of 2026-12-25 (each control point measured over the last 1.5 ns
+of an 8 ns run; output levels are the worst of the five outputs), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow_cold
+   * - frequency at p0, 0.2 to 0.9 V (GHz)
+     - 3.87 to 8.98
+     - 3.53 to 9.01
+   * - core swing at p0 (V p-p)
+     - 0.61 to 0.76
+     - 0.66 to 0.81
+   * - highest control at which every output reaches 10% and 90% of vdd (rail_control_v)
+     - 0.4 V (4.63 GHz)
+     - 0.4 V (4.14 GHz)
+   * - outputs at that point and below (V)
+     - -0.06 to 1.15 at 0.2 V, -0.05 to 1.13 at 0.4 V
+     - -0.07 to 1.16 at 0.2 to 0.4 V
+   * - duty where the outputs cross vdd/2
+     - 50.4 to 50.5% (0.2 to 0.4 V)
+     - 54.1 to 54.8% (0.2 to 0.4 V)
+   * - spacing where the outputs cross vdd/2
+     - 71.93 to 72.04 deg (0.2 to 0.4 V)
+     - 71.78 to 72.45 deg (0.2 to 0.4 V)
+   * - at 0.5 V
+     - 5.65 GHz; outputs between 0.52 and 1.12 V, 80 to 98% above vdd/2
+     - 5.39 GHz; two outputs stopped, the others between 0.75 and 0.83 V, 72 to 100%
+   * - above 0.5 V
+     - outputs at vdd (100%) from 0.6 V (6.73 GHz) up
+     - outputs at 0 V (0%) from 0.6 V (6.66 GHz) up
+
+The resized buffer adds slow_cold from 0.2 to 0.4 V to what the buffer before it reached (slow up
+to 0.4 V, slow_cold nowhere). At slow_cold the slicer's trip point is 0.547 V (bench ``bufloop``),
+where Vtn + abs(Vtp) is close to the 1.08 V supply, so the self-biased inverter conducts little.
+
+``design/buffer_speed.py`` (``make speed``) estimates each stage from the device tables: input and
+load capacitance, fanout, on-current, time constant, the small-signal unity-gain frequency at the
+trip point, the on-current slew limit, and the swing that survives at 8 GHz from the core's swing.
+For the present buffer it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - weakest stage
+     - its fanout
+     - its unity-gain frequency (GHz)
+     - range over the six stages (GHz)
+     - slew limits (GHz)
+   * - tt
+     - second gain stage, into the second coupling
+     - 1.91
+     - 4.88
+     - 4.88 to 8.78
+     - 8.5 to 15.3
+   * - slow
+     - the same
+     - 1.93
+     - 2.37
+     - 2.37 to 4.05
+     - 6.7 to 11.5
+   * - slow_cold
+     - the same
+     - 1.93
+     - 1.34
+     - 1.34 to 2.29
+     - 6.9 to 11.8
+
+The estimate is a small-signal one and reads low: the buffer follows to 9.3 GHz at tt and to
+4.63 GHz at slow, above its unity-gain figures, because a large input drives each stage past its
+linear range. No stage-by-stage estimate promises more than the 5.5 GHz that the design review's
+bound run found with power ignored (case R27), so no further buffer was drawn for the slow corners.
+The rows duty, phase_spacing and startup at slow and slow_cold stay open with these figures (see
+the pending list).

@@ -27,23 +27,24 @@ out[j] buffers p[-j mod 5], so out[j+1] rises 72 degrees after out[j].
 
 | Figure (row) | Limit | tt | slow | slow_cold | fast | View |
 |---|---|---|---|---|---|---|
-| start-up to full swing, 0.2 / 0.9 V (startup, main_tt) | <= 2 ns | 0.89 / 3 (missed) | 3 / 3 (missed) | 3 / 3 (missed) | 0.54 / 1.28 | schematic |
-| 144-degree growth (reverse_decays) | <= 1 | 0.79 | 0.44 | 0.69 | 1.00 | schematic |
-| frequency at 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.73 / 9.38 | not measured | not measured | 5.73 / 10.55 | schematic |
-| duty cycle across tuning (duty) | 45 to 55% | 46.4 to 50.5 | not measured | not measured | 49.6 to 50.3 | schematic |
-| phase spacing across tuning (phase_spacing) | 67 to 77 deg | 71.99 to 72.01 | not measured | not measured | 72.00 | schematic |
-| mismatch spread of the spacing, worst pair (mismatch_01 to _40) | <= 2 ps | 2.24 (3 of 5 missed) | | | | schematic |
-| supply power at 8 GHz (power) | <= 20 mW | 13.7 | | | | schematic |
-| buffer loop phase margin (buffer_stability) | >= 60 deg | 83.0 | 88.0 | 90.4 | 83.3 | schematic |
+| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.90 / 3 (missed) | 1.88 / 3 (missed) | 3 / 3 (missed) | 0.54 / 0.45 | schematic |
+| 144-degree growth (reverse_decays) | <= 1 | 0.14 | 0.08 | 0.15 | 0.29 | schematic |
+| frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.63 / 9.31 | 3.87 / 8.98 | 3.53 / 9.01 | 5.57 / 10.21 | schematic |
+| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.130 | 0.182 | 0.101 | 0.150 | schematic |
+| duty cycle across tuning, % (duty) | 45 to 55 | 48.2 to 50.1 | 100 from 0.5 V (missed) | 0 from 0.6 V (missed) | 49.5 to 50.1 | schematic |
+| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 71.99 to 72.01 | not measured from 0.5 V | not measured from 0.5 V | 72.00 | schematic |
+| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 1.62 | | | | schematic |
+| supply power at 8 GHz, mW (power) | <= 20 | 15.38 | | | | schematic |
+| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 | schematic |
 
-All figures are from `signoff run signoff/fro.toml` on 2026-12-25; the tuning figures at tt and
-fast come from the post logs of its bench `tune`, because the bench found no buffer edges at the
-slow corners and the rows read "not measured" there. Start-up at tt and 0.9 V is not met yet, so
-this is not a sign-off (see `signoff/pending`).
+All figures are from `signoff run signoff/fro.toml` on 2026-12-25 (SIGNOFF OPEN). At slow and
+slow_cold the buffer outputs toggle only up to 0.4 V control (4.63 and 4.14 GHz); above it they
+sit at one rail, the slow-corner limit of sg13_lv at 1.08 V recorded in `doc/failures.rst`. Start-up
+at tt and 0.9 V is not met, so this is not a sign-off (see `signoff/pending`).
 
 Every figure is from the schematic with estimated wire loads; the core is not drawn yet. The
-binding figures at every corner, and the open rows with their reasons, are in the datasheet
-(`doc/datasheet.rst`) and in `signoff/pending`.
+figures at every corner, the plan's budgets, the crossings and the open rows with their reasons
+are in the datasheet (`doc/datasheet.rst`) and in `signoff/pending`.
 
 ## Commands
 
@@ -52,11 +53,14 @@ tools below are present.
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the whole circuit at the typical corner (start-up, tuning and 8 GHz benches) and prints its figures |
+| `make run` | runs every bench of the whole circuit at the typical corner (start-up, tuning, 8 GHz power, buffer loops, tuning bias, input load), prints every figure, then fails naming any bench that missed a row |
 | `make check` | the tests: measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets: `make tables` (device tables), `make size` (predicted operating points), `make plots`
-(datasheet plots from the last run, needs matplotlib, which the target installs).
+Other targets: `make tables` (device tables), `make size` (predicted operating points), `make ring`
+(the ring with its tuning bias at the eight control points at every corner), `make speed` (the
+buffer's stage-by-stage speed estimate), `make crossings` (the crossings of the specification's
+ranges, outside CI) and `make plots` (datasheet plots from the last run, needs matplotlib, which
+the target installs).
 
 ## Tools
 
@@ -74,7 +78,8 @@ Other targets: `make tables` (device tables), `make size` (predicted operating p
 |---|---|
 | `ip/` | the blocks, hand-written SPICE: `fro_stage`, `fro_core`, `fro_tune`, `fro_buf`, `fro_top` |
 | `benches/` | the ngspice testbenches and `measure.py` |
-| `design/` | `tables.py` and its tables, `size.py`, `ring.py` |
+| `design/` | `tables.py` and its tables, `size.py`, `ring.py`, `buffer_speed.py` |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, run outside CI |
 | `tests/` | measurement tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
