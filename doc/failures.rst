@@ -206,13 +206,27 @@ common step passes the first coupling, sit high to about 1.5 ns, and then their 
 from 0.9 V to 0.1 V by 3.5 ns while the core, the first segment and the second coupling's swing
 are already steady. At 9.3 GHz the last three stages turn a change of a few tens of millivolts in
 the second segment's centre into most of the output swing, so the second coupling's last settling
-sets the lock. Three changes were tried on that deck (scratch runs, not kept):
+sets the lock. Seven changes were tried on that deck (scratch runs, not kept):
 
-- the second feedback resistor halved: 3.61 ns, unchanged, so its time constant is not the limit;
+- the second feedback resistor halved: 3.61 ns, unchanged, so its own time constant is not the
+  limit: the second coupling settles through the second gain stage's output as well;
+- the second feedback resistor doubled: 3.72 ns; four and eight times: the outputs stay low to the
+  end of a 5 ns run, since the coupling keeps the charge it took while the outputs were stuck;
+- the first feedback resistor halved: the outputs toggle from 1.0 instead of 1.2 ns, but the
+  resistor loads the slicer and the low level settles more slowly (not locked within 5 ns);
+- the first segment biased from a diode-connected replica of the slicer instead of its own output
+  (10 and 20 kOhm): without the output-referred centring the gain stages lose their edges and the
+  outputs stay at one rail;
 - the second loop fed back from the output instead of the restoring stage, which centres the
   output's own duty: the outputs swing rail to rail after 1 ns, but the chain divides by three
   (322 ps period) and never locks; with four times the resistance, 3.62 ns;
 - the two gain stages 15 to 60% wider: 3.82 to 4.15 ns, since the slicer's edge slows.
+
+The first coupling cannot settle much faster either. Its centring must come from the slicer's own
+output, and the resistor that carries it also feeds the inverted slicer swing back onto the gate:
+at 20 kOhm the buffer already loads its core node with 144 uS at tt and 0.9 V (bench ``inload``,
+whole run of 2026-12-25), against 0.62 mS in the stage's rppd load (``design/tables/rppd.csv``), so a resistor short enough to settle the 0.1 V step at the
+gate within a few periods would take much of the ring's gain.
 
 main_tt and startup at tt and 0.9 V stay open with the 3 ns of the 3 ns run (see the pending
 list). A buffer that meets this row needs gain at 9 GHz that sg13_lv inverters do not have, for
