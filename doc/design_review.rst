@@ -163,8 +163,8 @@ in the runs named in the datasheet.
      - The figure must show the reverse mode's decay; a figure pinned at 1 is a measurement
        fault (see R20 for the fix taken).
      - Row reverse_decays at fast; tests of ``benches/measure.py``.
-     - Fixed with R20: 0.309 at fast and 0.9 V, 0.144 at 0.2 V (``signoff sim signoff/fro.toml
-       startup --corner fast``).
+     - Fixed with R20: 0.288 at fast and 0.9 V, 0.134 at 0.2 V (bench ``startup``, whole run of
+       2026-12-25).
    * - R13
      - gmR is 1.05 at slow and 0.9 V, under the 1.2 floor, and at most 2.05 at fast; the spread of
        1.95 fits the window's 2.17, so the floor is a matter of centring.
@@ -187,9 +187,10 @@ in the runs named in the datasheet.
        with mm_ok=1 so that every other device draws the same numbers (core node levels equal to
        1e-11 V at the operating point): whole 2.17, 2.08, 1.76, 1.98 and 2.24 ps; core only 0.36
        to 0.48 ps; buffers only 1.66 to 2.17 ps; within the buffers, slicer 0.67 to 1.00 ps, the
-       gain stages 0.91 to 1.14 ps, restoring stage, predriver and driver 1.24 to 1.62 ps. The buffers' restoring
-       stage, predriver and driver carried the largest share and were widened; the slicer, about a
-       fifth of the buffers' variance, grew as far as the input-load budget allows. After the
+       gain stages 0.91 to 1.14 ps, restoring stage, predriver and driver 1.24 to 1.62 ps. The
+       buffers' restoring stage, predriver and driver carried the largest share and were widened;
+       the slicer, about a fifth of the buffers' variance, grew as far as the input-load budget
+       allows. After the
        resize the buffers alone give 1.27 to 1.85 ps, still over their 1.05 ps budget, which the
        whole row does not need. The kit draws the 2 nm length mismatch once per instance whatever
        its area, which bounds what widening buys.
