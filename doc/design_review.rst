@@ -189,8 +189,8 @@ in the runs named in the datasheet.
        to 0.48 ps; buffers only 1.66 to 2.17 ps; within the buffers, slicer 0.67 to 1.00 ps, the
        gain stages 0.91 to 1.14 ps, restoring stage, predriver and driver 1.24 to 1.62 ps. The
        buffers' restoring stage, predriver and driver carried the largest share and were widened;
-       the slicer, about a fifth of the buffers' variance, grew as far as the input-load budget
-       allows. After the
+       the slicer, about a fifth of the buffers' variance, grew to the input-load budget at tt
+       (R19). After the
        resize the buffers alone give 1.27 to 1.85 ps, still over their 1.05 ps budget, which the
        whole row does not need. The kit draws the 2 nm length mismatch once per instance whatever
        its area, which bounds what widening buys.

@@ -6,9 +6,8 @@
 .subckt fro_buf_open in out slice feedback slice2 feedback2 vdd vss
 
 * input coupling, about 37 fF
-* some 6x the gate node, so about 87% of the core swing reaches it and in
-* sees about 5.3 fF at 8 GHz, inside the 5.5 fF budget; bottom plate on the
-* gate side
+* some 6x the gate node, so about 87% of the core swing reaches it; bottom
+* plate on the gate side
 xcouple in gate cap_cmim w=4.9u l=4.9u
 * rhigh about 20 kOhm at tt; the bias loop crosses unity near 0.6 GHz
 xfeedback feedback gate vss rhigh w=0.5u l=6u
@@ -16,9 +15,10 @@ xwiregate gate vss cparasitic c=0.5f
 
 * self-biased slicer
 * shared-drain fingers (ng even) halve the drain junction, which sets the
-* inverter's own delay in this kit. The slicer sets the input load, so it is as
-* large as the 5.5 fF budget allows: its faster edge into gain1 cut the
-* buffer's mismatch spread by about 15%.
+* inverter's own delay in this kit. The slicer sets the input load (5.3 fF at
+* tt, 5.85 fF at fast, bench inload). Its faster edge into gain1 cut the
+* buffer's mismatch spread by about 15%, and 10% narrower it loses the duty at
+* slow_cold.
 xslicen slice gate vss vss sg13_lv_nmos w=1.56u l=0.13u ng=2
 xslicep slice gate vdd vdd sg13_lv_pmos w=2.73u l=0.13u ng=2
 
