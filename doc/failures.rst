@@ -228,6 +228,37 @@ at 20 kOhm the buffer already loads its core node with 144 uS at tt and 0.9 V (b
 whole run of 2026-12-25), against 0.62 mS in the stage's rppd load (``design/tables/rppd.csv``), so a resistor short enough to settle the 0.1 V step at the
 gate within a few periods would take much of the ring's gain.
 
+Three further front ends were then built on the start-up deck at tt and 0.9 V, each with its
+steady-state figures from benches ``tune``, ``inload`` and ``startup`` in scratch copies of the
+project (not kept). None locked within 2 ns:
+
+- An inverter-only comparator of p[k] against p[k+2] after B. Nauta's transconductor (two input
+  inverters, diode-connected and cross-coupled inverter loads), both inputs AC-coupled. The
+  crossing of its two outputs stays 20.9 to 21.3 ps after the ideal crossing of p0 - p2 through
+  the whole step, so the comparator rejects it. But each node now feeds two inputs, so each takes
+  about 2.9 fF (5.7 fF a node in all), its gate swings only 0.5 V p-p and the comparator's
+  outputs 0.27 to 0.46 V p-p, and no inverter chain behind it grew that swing at 9.3 GHz: every
+  chain tried decayed or pinned at a rail (t_lock 3 ns, and no lock in 6 ns runs).
+- The same comparator with its inputs on the core nodes directly. Its outputs swing 0.27 to
+  0.89 V, the diode loads cannot take up the 0.15 V between the core's level and the inverters'
+  trip point without losing that swing (at slow_cold the outputs sit at 0.38 V against a 0.55 V
+  trip point), and a DC-coupled chain behind it amplifies the offset about 1.6 times a stage.
+  The best build locks at tt and 0.2 V in 0.76 ns and at fast in 0.61 and 1.08 ns, but follows
+  the core at tt only up to 0.7 V control (7.8 GHz).
+- The common step cancelled at the slicer's gate: five cmim from the core nodes to a star node,
+  a self-biased inverter and a cmim into each slicer's gate. The kit's smallest cmim (1.14 um a
+  side, about 2.1 fF) already breaks the input-load budget (8.9 fF a node), and even a load-free
+  ideal correction, at its best gain, locked only after 2.43 ns, or 2.22 ns when it cancelled the
+  second gain stage's common level instead. The best real build locked in 2.01 ns, mostly
+  because its load slowed the core from 9.32 to 8.77 GHz, and it cost 0.6 GHz at slow (8.38 GHz).
+
+These runs show where the time goes. After the kick the three DC-coupled stages of the first
+segment take several hundred picoseconds to move their mean levels from the operating point to
+their running values (the second gain stage from 0.19 to 0.59 V), and the second coupling takes
+that change as a wrong charge whatever the first gate does; and in steady state the outputs reach
+only 1.14 V against the 1.08 V that t_lock asks for, so the chain has almost no margin left at
+9.3 GHz.
+
 main_tt and startup at tt and 0.9 V stay open with the 3 ns of the 3 ns run (see the pending
 list). A buffer that meets this row needs gain at 9 GHz that sg13_lv inverters do not have, for
 example CML stages ahead of a final inverter, at a power and a plan change not made here.
