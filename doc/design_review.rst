@@ -153,9 +153,11 @@ in the runs named in the datasheet.
        p[k] with p[k+2], or a first coupling that settles while its stage switches.
      - Rows main_tt and startup at tt and fast.
      - Open at tt and 0.9 V (3 ns in the 3 ns run; 3.61 ns in a 6 ns copy of the deck); met at tt
-       and 0.2 V (0.90 ns) and at fast (0.54 and 0.45 ns). A pair comparing p[k] with p[k+2]
-       removes the step at the slicer, but no inverter chain found follows 9 GHz at tt fast enough
-       to lock within 2 ns (``doc/failures.rst``, buffer at the top of the range at tt).
+       and 0.2 V (0.90 ns) and at fast (0.54 and 0.45 ns). An NMOS pair and inverter-only
+       comparators of p[k] against p[k+2] remove the step, but with two inputs a node each gets
+       half the load budget and too little swing for any inverter chain to restore at 9.3 GHz;
+       cancelling the step at the slicer's gate breaks the load budget and locked at best in
+       2.01 ns (``doc/failures.rst``, buffer at the top of the range at tt).
    * - R12
      - mode144_growth read exactly 1 at fast and 0.9 V, because the wanted mode reaches 5 mV within
        one period of the kick and the window reached back to the kick.
@@ -282,7 +284,8 @@ in the runs named in the datasheet.
        self-biased inverters comparing the two nodes.
      - Rows duty and main_tt.
      - Tried at tt only, with AC-coupled gates and a tail copied from iref (0.12 to 0.17 V across
-       the tail); not kept, see R11.
+       the tail), and as inverter-only comparators with AC- and DC-coupled inputs; none kept, see
+       R11.
    * - R25
      - Three buffers sized for the power row reached at best 0.49 to 0.60 V at slow and never 10%
        and 90% of vdd at 8.9 GHz at slow or slow_cold.
