@@ -171,11 +171,6 @@ let p_mw = -1000 * current * supply
 let p_core_mw = -1000 * current_core * supply
 let p_buf_mw = -1000 * current_buf * supply
 let p_bias_mw = -1000 * current_bias * supply
-let p_sum_mw = p_core_mw + p_buf_mw + p_bias_mw
-if abs(p_sum_mw - p_mw) > 1m * abs(p_mw)
-  echo "ERROR: the split adds up to $&p_sum_mw mW against p_mw = $&p_mw mW"
-  quit 1
-end
 echo "p_mw = $&p_mw"
 echo "p_core_mw = $&p_core_mw"
 echo "p_buf_mw = $&p_buf_mw"

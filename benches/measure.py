@@ -515,7 +515,7 @@ def core_edges(t, p0):
             f"need {1e3 * MIN_CORE_SWING:.3g} mV")
     # The time-weighted mean rather than (max + min) / 2, because one overshoot or glitch
     # lifts the midrange out of the other cycles but hardly moves the mean.
-    level = float(np.trapezoid(p0, t) / (t[-1] - t[0]))
+    level = mean_over(t, p0, t[0], t[-1])
     r = _rises_after(t, p0, level, t[0], "p0")
     per = np.diff(r)
     spread = np.abs(per / np.mean(per) - 1.0)
