@@ -82,6 +82,7 @@ def estimate(corner, inverters, caps, freq, swing):
     cin = {inp: wn * t["cgg"] + wp * t["cgg"] for inp, _, wn, wp in inverters}
     table = []
     coupled = {minus: cap / (cap + cin[minus]) for plus, minus, cap in caps if minus in cin}
+    upstream = {minus: plus for plus, minus, _ in caps}
     level = {}
     for inp, out, wn, wp in inverters:
         load = wn * t["cdd_n"] + wp * t["cdd_p"]
@@ -96,8 +97,9 @@ def estimate(corner, inverters, caps, freq, swing):
         i_p = wp * t["ion_p"]
         gm = wn * t["gm_n"] + wp * t["gm_p"]
         fu = gm / (2 * math.pi * load)
-        # swing: the input's, scaled by a coupling cap, times the gain fu / f, never above vdd
-        v_in = level.get(inp, swing) * coupled.get(inp, 1.0)
+        # swing: the driving node's (the core's ahead of the first cap), scaled by a coupling
+        # cap, times the gain fu / f, never above vdd
+        v_in = level.get(upstream.get(inp, inp), swing) * coupled.get(inp, 1.0)
         level[out] = min(vdd, v_in * fu / freq)
         table.append({
             "stage": f"{inp}->{out}", "wn_um": wn, "wp_um": wp, "cin_ff": cin[inp] * 1e15,
