@@ -33,6 +33,8 @@ MIN_CORE_SWING = 20e-3
 # Each period of p0 must lie this close (fraction) to their mean; a double crossing or a
 # node still settling breaks it.
 PERIOD_TOL = 0.1
+# the control voltage is a source level, so it may differ only by the printed digits
+CONTROL_TOL = 1e-6
 # a failed op can leave the ring anywhere, so the five core nodes must agree first
 OP_TOLERANCE = 1e-3
 
@@ -534,11 +536,11 @@ def mean_over(t, v, t_from, t_to):
     return float(np.trapezoid(vv, tt) / (t_to - t_from))
 
 
-def tune_points(records, controls, vdd, length):
+def tune_points(records, vdd, length):
     """Figures of each control point, measured over the last ``length`` seconds of its record.
 
-    ``records`` are read wrdata files and ``controls`` their control voltages, in ascending
-    order. Each point gives f_ghz from p0, five spacings and five duties at the outputs, the
+    ``records`` are read wrdata files in ascending order of their control voltage, which each
+    carries as a constant column vctrl. Each point gives f_ghz from p0, five spacings and five duties at the outputs, the
     worst output's lowest and highest level, and vtune_v, vdc_v and swing_v. An output with
     fewer than MIN_EDGES rising edges is listed under "stuck": its duty is its time above
     vdd/2 and the point's spacings are None.
@@ -548,11 +550,14 @@ def tune_points(records, controls, vdd, length):
         raise MeasureError("vdd must be positive")
     if len(records) < 2:
         raise MeasureError("tuning needs at least 2 control points")
-    controls = [_finite(c, "control voltage") for c in controls]
-    if len(controls) != len(records):
-        raise MeasureError(f"{len(controls)} control voltages for {len(records)} records")
+    controls = []
+    for data in records:
+        vctrl = column(data, "vctrl")
+        if np.ptp(vctrl) > CONTROL_TOL:
+            raise MeasureError(f"vctrl moves by {1e3 * np.ptp(vctrl):.3g} mV within one record")
+        controls.append(float(np.mean(vctrl)))
     if np.any(np.diff(controls) <= 0):
-        raise MeasureError("control voltages must be in ascending order")
+        raise MeasureError(f"control voltages {controls} are not in ascending order")
     length = _finite(length, "window")
     if length <= 0:
         raise MeasureError("the window must be positive")
@@ -650,8 +655,6 @@ def _parser():
     u.add_argument("--vdd", type=_float_arg, required=True)
     u.add_argument("--window", type=_float_arg, required=True,
                    help="measured length at the end of each record (s)")
-    u.add_argument("--controls", type=_float_arg, nargs="+", required=True, metavar="V",
-                   help="control voltage of each record, in the same order")
 
     c = sub.add_parser("cycle", help="f_ghz, spacing_deg, duty_pct, dt*_ps")
     c.add_argument("file")
@@ -741,7 +744,7 @@ def _note(bench, text):
 
 
 def _tune_groups(args, records):
-    steps = tune_points(records, args.controls, args.vdd, args.window)
+    steps = tune_points(records, args.vdd, args.window)
     frequencies = [step["f_ghz"] for step in steps]
 
     def per_step():

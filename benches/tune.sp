@@ -25,7 +25,7 @@ xload4 out4 0 cparasitic c=30f
 .ic v(xdut.p0)={kick0} v(xdut.p1)={kick1} v(xdut.p2)={kick2} v(xdut.p3)={kick3} v(xdut.p4)={kick4}
 
 .option method=gear reltol=1e-4
-.save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.vtune) v(out0) v(out1) v(out2) v(out3) v(out4)
+.save v(ctrl) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.vtune) v(out0) v(out1) v(out2) v(out3) v(out4)
 
 .control
 set num_threads=1
@@ -59,6 +59,7 @@ while $count < 8
   alterparam kick4 = $level4
   reset
   tran 1p 8n
+  let vctrl = v(ctrl)
   let p0 = v(xdut.p0)
   let vtune = v(xdut.vtune)
   let out0 = v(out0)
@@ -66,7 +67,7 @@ while $count < 8
   let out2 = v(out2)
   let out3 = v(out3)
   let out4 = v(out4)
-  wrdata tune_{$count}.dat p0 vtune out0 out1 out2 out3 out4
+  wrdata tune_{$count}.dat vctrl p0 vtune out0 out1 out2 out3 out4
   let count = $count + 1
   set count = $&count
 end

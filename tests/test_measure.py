@@ -726,7 +726,7 @@ CONTROLS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 
 
 def point_data(f_ghz, duty=0.5, dt=0.25e-12, vdd=1.2, vtune=0.5, t=None,
-               out_ghz=None, levels=None, stuck=None):
+               out_ghz=None, levels=None, stuck=None, control=0.5):
     """One control point: p0 at f_ghz and five square outputs 72 degrees apart.
 
     The outputs run at out_ghz (f_ghz unless given), levels[j] gives out[j]'s
@@ -745,16 +745,23 @@ def point_data(f_ghz, duty=0.5, dt=0.25e-12, vdd=1.2, vtune=0.5, t=None,
             data[f"out{j}"] = np.full_like(t, stuck[j])
     data["p0"] = 0.7 + 0.3 * np.sin(2 * np.pi * phase)
     data["vtune"] = np.full_like(t, vtune)
+    data["vctrl"] = np.full_like(t, control)
     return data
+
+
+def at_controls(records, controls=CONTROLS):
+    """The records with the control points of the bench, from 0.2 V up, one each."""
+    return [{**data, "vctrl": np.full_like(data["time"], control)}
+            for data, control in zip(records, controls)]
 
 
 def test_tune_points_known_answer():
     freqs = [5, 6, 7, 8, 9, 10, 11, 12]
     records = [point_data(f, vtune=1.0 - 0.1 * k) for k, f in enumerate(freqs)]
-    points = m.tune_points(records, CONTROLS, 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls(records), 1.2, POINT_WINDOW)
     assert [p["f_ghz"] for p in points] == pytest.approx(freqs, rel=2e-3)
     for p, control in zip(points, CONTROLS):
-        assert p["control_v"] == control
+        assert p["control_v"] == pytest.approx(control)
         assert p["stuck"] == []
         assert p["spacing_deg"] == pytest.approx([72.0] * 5, abs=1.0)
         assert p["duty_pct"] == pytest.approx([50.0] * 5, abs=1.0)
@@ -767,7 +774,7 @@ def test_tune_points_known_answer():
 def test_tune_vdc_over_whole_cycles():
     # 7.5 cycles of 5 GHz in the window; the spare half cycle is a low one
     data = point_data(5)
-    points = m.tune_points([data, point_data(6)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls([data, point_data(6)]), 1.2, POINT_WINDOW)
     keep = data["time"] >= POINT_LENGTH - POINT_WINDOW
     assert np.mean(data["p0"][keep]) < 0.7 - 5e-3
     assert points[0]["vdc_v"] == pytest.approx(0.7, abs=1e-3)
@@ -775,7 +782,7 @@ def test_tune_vdc_over_whole_cycles():
 
 def test_tune_frequency_from_p0_not_out0():
     records = [point_data(9, out_ghz=4.5), point_data(10, out_ghz=5)]
-    points = m.tune_points(records, CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls(records), 1.2, POINT_WINDOW)
     assert [p["f_ghz"] for p in points] == pytest.approx([9.0, 10.0], rel=2e-3)
     assert points[0]["spacing_deg"] == pytest.approx([72.0] * 5, abs=1.0)
 
@@ -784,7 +791,7 @@ def test_tune_frequency_from_p0_when_outputs_stuck():
     low = {j: 0.0 for j in range(5)}
     high = {j: 1.2 for j in range(5)}
     records = [point_data(8, stuck=low), point_data(9, stuck=high)]
-    points = m.tune_points(records, CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls(records), 1.2, POINT_WINDOW)
     assert [p["f_ghz"] for p in points] == pytest.approx([8.0, 9.0], rel=2e-3)
     assert points[0]["duty_pct"] == [0.0] * 5
     assert points[1]["duty_pct"] == [100.0] * 5
@@ -801,7 +808,7 @@ def test_tune_p0_level_is_its_mean():
     p0[k] += 0.8
     keep = t >= POINT_LENGTH - POINT_WINDOW
     assert (p0[keep].max() + p0[keep].min()) / 2 > 1.0
-    points = m.tune_points([data, point_data(8)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls([data, point_data(8)]), 1.2, POINT_WINDOW)
     assert points[0]["f_ghz"] == pytest.approx(7.0, rel=2e-3)
 
 
@@ -809,7 +816,7 @@ def test_tune_distorted_p0():
     data = point_data(6)
     phase = 2 * np.pi * 6e9 * data["time"]
     data["p0"] = 0.7 + 0.3 * np.sin(phase) + 0.1 * np.cos(2 * phase + 0.5)
-    points = m.tune_points([data, point_data(7)], CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls([data, point_data(7)]), 1.2, POINT_WINDOW)
     assert points[0]["f_ghz"] == pytest.approx(6.0, rel=2e-3)
     assert points[0]["vdc_v"] == pytest.approx(0.7, abs=1e-3)
 
@@ -833,12 +840,12 @@ def test_tune_p0_must_oscillate(case, match):
     else:
         data["p0"] = 0.7 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
     with pytest.raises(m.MeasureError, match=match):
-        m.tune_points([point_data(5), data], CONTROLS[:2], 1.2, POINT_WINDOW)
+        m.tune_points(at_controls([point_data(5), data]), 1.2, POINT_WINDOW)
 
 
 def test_tune_points_duty_of_one_point():
     records = [point_data(6), point_data(6.5, duty=0.4), point_data(7)]
-    points = m.tune_points(records, CONTROLS[:3], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls(records), 1.2, POINT_WINDOW)
     assert points[1]["duty_pct"] == pytest.approx([40.0] * 5, abs=1.0)
     assert points[0]["duty_pct"] == pytest.approx([50.0] * 5, abs=1.0)
 
@@ -860,7 +867,7 @@ def test_tune_stuck_and_sparse_outputs():
     for start in (7.0e-9, 7.5e-9):
         sparse[(t >= start) & (t < start + 50e-12)] = 1.2
     data["out3"] = sparse
-    points = m.tune_points([point_data(7), data], CONTROLS[:2], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls([point_data(7), data]), 1.2, POINT_WINDOW)
     p = points[1]
     assert p["stuck"] == ["out1", "out3", "out4"]
     assert p["spacing_deg"] == [None] * 5
@@ -876,7 +883,7 @@ LEVELS = [(0.0, 1.2), (0.05, 1.0), (0.2, 1.15), (0.1, 1.2), (0.0, 1.1)]
 
 @pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1]])
 def test_tune_worst_output_levels(levels):
-    points = m.tune_points([point_data(6, levels=levels), point_data(7)], CONTROLS[:2],
+    points = m.tune_points(at_controls([point_data(6, levels=levels), point_data(7)]),
                            1.2, POINT_WINDOW)
     assert points[0]["out_low_v"] == pytest.approx(0.2)
     assert points[0]["out_high_v"] == pytest.approx(1.0)
@@ -913,7 +920,7 @@ def test_rail_control_levels(low, high, ok):
     ([6, 7, 8, 8.1], 0.1),
 ])
 def test_tune_points_smallest_step_either_end(freqs, smallest):
-    points = m.tune_points([point_data(f) for f in freqs], CONTROLS[:4], 1.2, POINT_WINDOW)
+    points = m.tune_points(at_controls([point_data(f) for f in freqs]), 1.2, POINT_WINDOW)
     assert m.tune_steps([p["f_ghz"] for p in points]) == pytest.approx(smallest, abs=0.03)
 
 
@@ -927,7 +934,7 @@ def test_tune_points_resolve_two_percent(f_ghz, step):
         data = point_data(f, t=t - t[0])
         phase = 2 * np.pi * f * 1e9 * data["time"]
         data["p0"] = 0.7 + 0.3 * np.sin(phase) + 0.05 * np.cos(2 * phase + 0.4)
-        freqs.append(m.tune_points([data, data], CONTROLS[:2], 1.2, POINT_WINDOW)[0]["f_ghz"])
+        freqs.append(m.tune_points(at_controls([data, data]), 1.2, POINT_WINDOW)[0]["f_ghz"])
     up = m.tune_steps(freqs)
     down = m.tune_steps(freqs[::-1])
     assert up == pytest.approx(0.02 * f_ghz, rel=0.1)
@@ -937,13 +944,20 @@ def test_tune_points_resolve_two_percent(f_ghz, step):
 def test_tune_points_bad_arguments():
     records = [point_data(6), point_data(7)]
     with pytest.raises(m.MeasureError):
-        m.tune_points(records, CONTROLS[:2], 1.2, 2 * POINT_LENGTH)
+        m.tune_points(at_controls(records), 1.2, 2 * POINT_LENGTH)
     with pytest.raises(m.MeasureError):
-        m.tune_points(records[:1], CONTROLS[:1], 1.2, POINT_WINDOW)
-    with pytest.raises(m.MeasureError, match="2 records"):
-        m.tune_points(records, CONTROLS[:3], 1.2, POINT_WINDOW)
-    with pytest.raises(m.MeasureError, match="ascending"):
-        m.tune_points(records, CONTROLS[1::-1], 1.2, POINT_WINDOW)
+        m.tune_points(at_controls(records[:1]), 1.2, POINT_WINDOW)
+    for controls in ([0.3, 0.2], [0.4, 0.4]):
+        with pytest.raises(m.MeasureError, match="ascending"):
+            m.tune_points(at_controls(records, controls), 1.2, POINT_WINDOW)
+    moving = at_controls(records)
+    moving[1]["vctrl"] = 0.3 + 1e-3 * (moving[1]["time"] > 4e-9)
+    with pytest.raises(m.MeasureError, match="within one record"):
+        m.tune_points(moving, 1.2, POINT_WINDOW)
+    without = at_controls(records)
+    del without[0]["vctrl"]
+    with pytest.raises(m.MeasureError, match="vctrl"):
+        m.tune_points(without, 1.2, POINT_WINDOW)
 
 
 def write_columns(path, data):
@@ -954,17 +968,16 @@ def write_columns(path, data):
         np.savetxt(handle, rows, fmt="%.12e")
 
 
-def tune_files(tmp_path, records):
+def tune_files(tmp_path, records, controls=CONTROLS):
     files = []
-    for k, data in enumerate(records):
+    for k, data in enumerate(at_controls(records, controls)):
         files.append(str(tmp_path / f"tune_{k}.dat"))
         write_columns(files[-1], data)
     return files
 
 
-def tune_args(files, controls=CONTROLS):
-    return ["tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW),
-            "--controls", *map(str, controls)]
+def tune_args(files):
+    return ["tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW)]
 
 
 POINT_NAMES = (["f_ghz"] + ["spacing_deg"] * 5 + ["duty_pct"] * 5
@@ -1020,7 +1033,7 @@ def test_cli_tune_stuck_outputs(tmp_path):
 def test_cli_tune_never_at_the_rails(tmp_path):
     levels = [(0.3, 0.9)] * 5
     files = tune_files(tmp_path, [point_data(f, levels=levels) for f in (6, 7, 8)])
-    res = run_cli(*tune_args(files, CONTROLS[:3]))
+    res = run_cli(*tune_args(files))
     assert res.returncode == 0, res.stderr
     figs = figures(res.stdout)
     assert np.isnan(values(figs, "rail_control_v")[0])
@@ -1028,22 +1041,25 @@ def test_cli_tune_never_at_the_rails(tmp_path):
     assert values(figs, "out_low_v") == pytest.approx([0.3] * 3)
 
 
-@pytest.mark.parametrize("controls", [CONTROLS[:7], CONTROLS + [1.0], CONTROLS[::-1]])
-def test_cli_tune_controls_must_match(tmp_path, controls):
-    files = tune_files(tmp_path, [point_data(f) for f in range(5, 13)])
-    res = run_cli(*tune_args(files, controls))
+@pytest.mark.parametrize("controls", [CONTROLS[::-1], CONTROLS[:4] + CONTROLS[3:7]])
+def test_cli_tune_controls_must_ascend(tmp_path, controls):
+    files = tune_files(tmp_path, [point_data(f) for f in range(5, 13)], controls)
+    res = run_cli(*tune_args(files))
     assert res.returncode == 1 and res.stdout == ""
-    assert "control" in res.stderr
+    assert "ascending" in res.stderr
 
 
-def test_cli_tune_controls_are_required(tmp_path):
-    files = tune_files(tmp_path, [point_data(6), point_data(7)])
-    res = run_cli("tune", *files, "--vdd", "1.2", "--window", str(POINT_WINDOW))
-    assert res.returncode != 0 and res.stdout == ""
+def test_cli_tune_controls_from_the_records(tmp_path):
+    controls = [0.25, 0.5, 0.75]
+    levels = [[(0.0, 1.2)] * 5, [(0.0, 1.2)] * 5, [(0.3, 0.9)] * 5]
+    records = [point_data(f, levels=lv) for f, lv in zip((6, 7, 8), levels)]
+    res = run_cli(*tune_args(tune_files(tmp_path, records, controls)))
+    assert res.returncode == 0, res.stderr
+    assert values(figures(res.stdout), "rail_control_v") == [0.5]
 
 
-@pytest.mark.parametrize("case", ["no_p0", "no_vtune", "no_out3", "garbled", "missing",
-                                  "flat_p0"])
+@pytest.mark.parametrize("case", ["no_p0", "no_vtune", "no_out3", "no_vctrl", "garbled",
+                                  "missing", "flat_p0"])
 def test_cli_tune_fails(tmp_path, case):
     files = tune_files(tmp_path, [point_data(6), point_data(7)])
     if case == "missing":
@@ -1057,7 +1073,7 @@ def test_cli_tune_fails(tmp_path, case):
         else:
             del data[case[3:]]
         write_columns(files[1], data)
-    res = run_cli(*tune_args(files, CONTROLS[:2]))
+    res = run_cli(*tune_args(files))
     assert res.returncode == 1 and res.stdout == ""
     assert "measure.py tune" in res.stderr
 
