@@ -94,7 +94,7 @@ Blocks
      - in out vdd vss
      - cap_cmim coupling (37 fF), a self-biased slicer (1.56/2.73 um) with an rhigh feedback
        resistor and two gain stages, then a second cmim (about 140 fF), a second self-biased
-       inverter (4.6/8.42 um), a predriver and the driver for 30 fF; 4.7 to 5.9 fF of input load
+       inverter (4.6/8.42 um), a predriver and the driver for 30 fF; 4.7 to 5.8 fF of input load
        over the corners (bench ``inload``)
    * - fro_top
      - vctrl iref out0 out1 out2 out3 out4 vdd vss
