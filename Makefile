@@ -4,14 +4,22 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup tables size ring speed run check test signoff pending crossings plots clean
+.PHONY: setup layout rules tables size ring speed run check test signoff pending crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff klayout; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+
+# the drawn core, from the kit's PCells and the layout script
+layout: setup
+	$(PYTHON) layout/fro_core.py
+
+# two kit rules measured by the project's own script on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/fro_core.gds
 
 tables: setup
 	$(PYTHON) design/tables.py
@@ -30,7 +38,7 @@ speed: setup
 # every bench of the whole circuit at typical, figures printed
 # signoff sim exits non-zero on a missed row, so the loop carries on and the
 # target fails at the end, naming the benches that missed a row or did not run.
-run: setup
+run: layout
 	@missed=""; for bench in startup tune power bufloop tunebias inload; do \
 	  echo "== signoff sim signoff/fro.toml $$bench --corner tt"; \
 	  signoff sim signoff/fro.toml $$bench --corner tt || missed="$$missed $$bench"; \
@@ -52,7 +60,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff
+check: layout rules test signoff
 
 # the crossings of the specification's ranges, run once outside CI; results go in the datasheet
 crossings: setup

@@ -1,0 +1,323 @@
+"""Layout of fro_core: the five stages interleaved in two mirrored halves around a field of
+five buses, one per ring node.
+
+Each half holds an NMOS row, a PMOS row and a resistor row, cut into five half-stages of three
+columns (forward, direct, forward). The upper half runs stages 0 to 4 from left to right, the
+lower half 4 to 0, so every stage and every device kind has its centroid at the array's centre.
+A node reaches its bus once from each half, so its taps add up to the same length whichever track
+its bus takes.
+"""
+
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds"
+
+# GDS layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+SALBLOCK = (28, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_LABEL = (30, 25)
+NWELL = (31, 0)
+EXTBLOCK = (111, 0)
+
+# array
+STAGES = 5
+COLUMNS = 3 * STAGES                 # forward, direct, forward in every half-stage
+FINGERS = 2 * COLUMNS + 4            # a dummy pair at each end
+PITCH = 0.51                         # finger pitch of the kit's nmos and pmos
+NMOS_FINGER = 1.5
+PMOS_FINGER = 1.0
+
+# bus field, centred on y = 0: vss shields outside, node k on track BUS_Y[k]
+BUS_Y = [2.0, 1.0, 0.0, -1.0, -2.0]
+SHIELD_Y = [3.0, -3.0]
+BUS_WIDTH = 0.3
+EDGE = 3.15                          # each half starts this far from the centre
+
+# rows of a half, as distance u from its edge of the field
+U_FORWARD_BAR = 0.35                 # forward gates of a half-stage joined on Metal1
+U_GATE = 0.9                         # NMOS gate contacts
+U_NMOS = 1.3                         # NMOS active, 1.5 um
+U_NMOS_DRAIN = 2.05
+U_VSS = (3.4, 4.4)
+U_PTAP = 3.5
+U_PMOS = 5.6                         # PMOS active, 1.0 um
+U_PMOS_DRAIN = 6.1
+U_VDD = (7.3, 8.6)
+U_NTAP = 7.45
+U_RESISTOR = 9.5                     # rppd body, 6 um
+U_VDD_TOP = (15.55, 16.4)
+
+TAP_OFFSET = 0.25                    # upper-half taps right of a column, lower-half taps left
+VIA = 0.19
+CONT_SIZE = 0.16
+X_LEFT, X_RIGHT = -1.8, 19.3
+
+
+def region_x(j):
+    """Centre of source/drain region j of a multi-finger PCell."""
+    return 0.15 + PITCH * j
+
+
+def drain_x(column):
+    return region_x(2 * column + 3)
+
+
+def gate_x(finger):
+    return 0.405 + PITCH * finger
+
+
+def make_pcells():
+    """Each device from the kit's PCells through KLayout, one at a time."""
+    pcell_dir = OUT / "pcells"
+    pcell_dir.mkdir(parents=True, exist_ok=True)
+    devices = {
+        "fro_nmos_row": ("nmos", {"w": f"{NMOS_FINGER * FINGERS:g}u", "l": "0.13u", "ng": str(FINGERS)}),
+        "fro_pmos_row": ("pmos", {"w": f"{PMOS_FINGER * FINGERS:g}u", "l": "0.13u", "ng": str(FINGERS)}),
+        "fro_rppd": ("rppd", {"w": "0.5u", "l": "6u"}),
+        "fro_ptap": ("ptap1", {"w": "0.78u", "l": "18u"}),
+        "fro_ntap": ("ntap1", {"w": "1u", "l": "17u"}),
+    }
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    cells = {}
+    for name, (device, params) in devices.items():
+        out = pcell_dir / f"{name}.gds"
+        command = ["klayout", "-zz",
+                   "-rd", f"device={device}", "-rd", f"params={json.dumps(params)}",
+                   "-rd", f"name={name}", "-rd", f"out={out}",
+                   "-r", str(ROOT / "layout" / "pcell.py")]
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
+        if result.returncode != 0 or not out.exists():
+            sys.exit(f"PCell {device} failed:\n{result.stdout}{result.stderr}")
+        found = [cell for cell in gdstk.read_gds(str(out)).cells if cell.name == name]
+        if not found:
+            sys.exit(f"PCell {device}: no cell {name} in {out}")
+        cells[name] = found[0]
+    return cells
+
+
+class Drawing:
+    """Boxes in (x, y) for the whole core."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+        self.square(METAL1, x, y, 0.29)
+        self.square(METAL2, x, y, 0.29)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+        self.square(METAL2, x, y, 0.29)
+        self.square(METAL3, x, y, 0.29)
+
+    def label(self, text, layer, pin, x0, y0, x1, y1):
+        self.box(pin, x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
+
+
+class Half(Drawing):
+    """Boxes in (x, u) for one half; u grows away from the bus field."""
+
+    def __init__(self, cell, side):
+        super().__init__(cell)
+        self.side = side
+
+    def y(self, u):
+        return self.side * (EDGE + u)
+
+    def ubox(self, layer, x0, u0, x1, u1):
+        self.box(layer, x0, self.y(u0), x1, self.y(u1))
+
+    def usquare(self, layer, x, u, size):
+        self.square(layer, x, self.y(u), size)
+
+    def place(self, cell, x, u0, u1, rotation=0):
+        """A cell whose drawn extent along u is u0..u1, placed by its lower-left corner."""
+        self.cell.add(gdstk.Reference(cell, (x, min(self.y(u0), self.y(u1))), rotation=rotation))
+
+    def poly_contact(self, x, u):
+        self.usquare(CONT, x, u, CONT_SIZE)
+        self.usquare(GATPOLY, x, u, 0.30)
+        self.usquare(METAL1, x, u, 0.30)
+
+    def dummy_gates(self, region, u_active_end):
+        """The two fingers beside region tied to that region, contact beyond the far edge."""
+        x = region_x(region)
+        for finger in (region - 1, region):
+            self.ubox(GATPOLY, gate_x(finger) - 0.065, u_active_end + 0.17, gate_x(finger) + 0.065, u_active_end + 0.26)
+        self.ubox(GATPOLY, gate_x(region - 1) - 0.065, u_active_end + 0.23, gate_x(region) + 0.065, u_active_end + 0.53)
+        self.poly_contact(x, u_active_end + 0.38)
+
+
+def draw_half(top, cells, side, stages):
+    h = Half(top, side)
+    offset = TAP_OFFSET * side
+
+    # devices
+    h.place(cells["fro_nmos_row"], 0, U_NMOS, U_NMOS + NMOS_FINGER)
+    h.place(cells["fro_pmos_row"], 0, U_PMOS, U_PMOS + PMOS_FINGER)
+    # taps lie along the rows (the PCells draw them upright)
+    h.place(cells["fro_ptap"], 18.0 + region_x(0) - 0.3, U_PTAP, U_PTAP + 0.78, rotation=1.5707963267948966)
+    h.place(cells["fro_ntap"], 17.3 + region_x(0) - 0.3, U_NTAP, U_NTAP + 1.0, rotation=1.5707963267948966)
+
+    # rails
+    h.ubox(METAL1, -1.0, U_VSS[0], 18.7, U_VSS[1])
+    h.ubox(METAL1, X_LEFT, U_VDD[0], 18.7, U_VDD[1])
+    h.ubox(METAL1, X_LEFT, U_VDD_TOP[0], 18.7, U_VDD_TOP[1])
+    h.ubox(METAL1, X_LEFT, U_VDD[0], X_LEFT + 0.4, U_VDD_TOP[1])
+    h.ubox(NWELL, -0.6, U_PMOS - 0.31, 18.3, U_NTAP + 1.24)
+
+    # NMOS sources to vss, dummy pairs shorted
+    n_end = U_NMOS + NMOS_FINGER
+    for j in list(range(0, FINGERS + 1, 2)) + [1, FINGERS - 1]:
+        h.ubox(METAL1, region_x(j) - 0.08, n_end - 0.1, region_x(j) + 0.08, U_VSS[0] + 0.05)
+    for region in (1, FINGERS - 1):
+        h.dummy_gates(region, n_end)
+        h.ubox(METAL1, region_x(region) - 0.15, n_end + 0.38, region_x(region) + 0.15, U_VSS[0] + 0.05)
+
+    # PMOS sources to vdd, dummy pairs shorted
+    p_end = U_PMOS + PMOS_FINGER
+    for j in list(range(0, FINGERS + 1, 2)) + [1, FINGERS - 1]:
+        h.ubox(METAL1, region_x(j) - 0.08, p_end - 0.1, region_x(j) + 0.08, U_VDD[0] + 0.05)
+    for region in (1, FINGERS - 1):
+        h.dummy_gates(region, p_end)
+        h.ubox(METAL1, region_x(region) - 0.15, p_end + 0.38, region_x(region) + 0.15, U_VDD[0] + 0.05)
+
+    # PMOS gates: one bar on the field side to vtune
+    first, last = 2, FINGERS - 3
+    for finger in range(first, last + 1):
+        h.ubox(GATPOLY, gate_x(finger) - 0.065, U_PMOS - 0.26, gate_x(finger) + 0.065, U_PMOS - 0.17)
+    h.ubox(GATPOLY, gate_x(first) - 0.065, U_PMOS - 0.55, gate_x(last) + 0.065, U_PMOS - 0.25)
+    for j in range(4, FINGERS - 3, 2):
+        h.usquare(CONT, region_x(j), U_PMOS - 0.40, CONT_SIZE)
+    h.ubox(METAL1, gate_x(first) - 0.065, U_PMOS - 0.545, 19.15, U_PMOS - 0.255)
+    h.via1(18.9, h.y(U_PMOS - 0.40))
+
+    # resistors: near end to the node, far end to the upper vdd rail; dummies at both ends
+    resistor_x = [drain_x(3 * k + 1) for k in range(STAGES)]
+    dummy_x = [drain_x(-2), drain_x(COLUMNS + 1)]
+    for x in resistor_x + dummy_x:
+        h.place(cells["fro_rppd"], x - 0.25, U_RESISTOR, U_RESISTOR + 6.0)
+    for x in dummy_x:
+        h.ubox(METAL1, x - 0.23, U_VDD[1] - 0.05, x + 0.23, U_RESISTOR - 0.3)
+    x0, x1 = dummy_x[0] - 0.45, dummy_x[1] + 0.45
+    h.ubox(PSD, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + 6.61)
+    h.ubox(SALBLOCK, x0, U_RESISTOR, x1, U_RESISTOR + 6.0)
+    h.ubox(EXTBLOCK, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + 6.61)
+
+    for slot, stage in enumerate(stages):
+        left, middle, right = (3 * slot + i for i in range(3))
+
+        # NMOS gate pairs, contacts on the field side
+        for column in (left, middle, right):
+            x = drain_x(column)
+            for finger in (2 * column + 2, 2 * column + 3):
+                h.ubox(GATPOLY, gate_x(finger) - 0.065, U_NMOS - 0.26, gate_x(finger) + 0.065, U_NMOS - 0.1)
+            h.ubox(GATPOLY, gate_x(2 * column + 2) - 0.065, U_GATE - 0.15, gate_x(2 * column + 3) + 0.065, U_GATE + 0.15)
+            h.poly_contact(x, U_GATE)
+
+        # forward pair joined on Metal1 nearer the field
+        for column in (left, right):
+            h.ubox(METAL1, drain_x(column) - 0.15, U_FORWARD_BAR - 0.15, drain_x(column) + 0.15, U_GATE)
+        h.ubox(METAL1, drain_x(left) - 0.15, U_FORWARD_BAR - 0.15, drain_x(right) + 0.15, U_FORWARD_BAR + 0.15)
+
+        # drains of the half-stage joined on Metal2, NMOS and PMOS
+        for u in (U_NMOS_DRAIN, U_PMOS_DRAIN):
+            for column in (left, middle, right):
+                h.via1(drain_x(column), h.y(u))
+            h.ubox(METAL2, drain_x(left) - 0.4, u - 0.145, drain_x(right) + 0.4, u + 0.145)
+        h.ubox(METAL2, drain_x(left) + offset - 0.1, U_NMOS_DRAIN, drain_x(left) + offset + 0.1, U_PMOS_DRAIN)
+
+        # resistor near end down to the PMOS drains
+        x = resistor_x[slot]
+        h.via1(x, h.y(U_RESISTOR - 0.28))
+        h.ubox(METAL2, x - 0.1, U_PMOS_DRAIN, x + 0.1, U_RESISTOR - 0.28)
+
+        # taps into the field: drain, direct gate, forward gates
+        direct_node = (stage - 1) % STAGES
+        forward_node = (stage - 2) % STAGES
+        h.ubox(METAL1, drain_x(middle) - 0.15, U_GATE - 0.15, drain_x(middle) + offset + 0.145 * side, U_GATE + 0.15)
+        h.via1(drain_x(middle) + offset, h.y(U_GATE))
+        h.via1(drain_x(right) + offset, h.y(U_FORWARD_BAR))
+        for x, u_start, node in ((drain_x(left) + offset, U_NMOS_DRAIN, stage),
+                                 (drain_x(middle) + offset, U_GATE, direct_node),
+                                 (drain_x(right) + offset, U_FORWARD_BAR, forward_node)):
+            h.box(METAL2, x - 0.1, h.y(u_start), x + 0.1, BUS_Y[node])
+            h.via2(x, BUS_Y[node])
+
+
+def draw(cells):
+    top = gdstk.Cell("fro_core")
+    d = Drawing(top)
+    draw_half(top, cells, +1, [0, 1, 2, 3, 4])
+    draw_half(top, cells, -1, [4, 3, 2, 1, 0])
+
+    # bus field
+    bus_left, bus_right = drain_x(0) - 0.5, drain_x(COLUMNS - 1) + 0.5
+    for y in BUS_Y:
+        d.box(METAL3, bus_left, y - BUS_WIDTH / 2, bus_right, y + BUS_WIDTH / 2)
+    for y in SHIELD_Y:
+        d.box(METAL3, -1.0, y - BUS_WIDTH / 2, 18.3, y + BUS_WIDTH / 2)
+
+    # the two halves' rails and vtune lines joined at the array's ends
+    x_vss, x_vdd, x_vtune = -0.8, X_LEFT + 0.2, 18.9
+    y_vss = EDGE + sum(U_VSS) / 2
+    y_vdd = EDGE + sum(U_VDD) / 2
+    y_vtune = EDGE + U_PMOS - 0.40
+    d.box(METAL2, x_vss - 0.1, -y_vss, x_vss + 0.1, y_vss)
+    d.box(METAL2, x_vdd - 0.1, -y_vdd, x_vdd + 0.1, y_vdd)
+    d.box(METAL2, x_vtune - 0.1, -y_vtune, x_vtune + 0.1, y_vtune)
+    for sign in (1, -1):
+        d.via1(x_vss, sign * y_vss)
+        d.via1(x_vdd, sign * y_vdd)
+    for y in SHIELD_Y:
+        d.via2(x_vss, y)
+
+    # ports
+    for node, y in enumerate(BUS_Y):
+        d.label(f"p{node}", METAL3_LABEL, METAL3_PIN, bus_left, y - BUS_WIDTH / 2, bus_left + 0.6, y + BUS_WIDTH / 2)
+    d.label("vtune", METAL1_LABEL, METAL1_PIN, 18.5, y_vtune - 0.145, 19.1, y_vtune + 0.145)
+    d.label("vdd", METAL1_LABEL, METAL1_PIN, X_LEFT, y_vdd - 0.3, X_LEFT + 0.6, y_vdd + 0.3)
+    d.label("vss", METAL1_LABEL, METAL1_PIN, 0.0, y_vss - 0.3, 0.6, y_vss + 0.3)
+    return top
+
+
+def main():
+    cells = make_pcells()
+    top = draw(cells)
+    library = gdstk.Library("fro_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    OUT.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUT / "fro_core.gds"))
+    print(f"wrote {OUT / 'fro_core.gds'}")
+
+
+if __name__ == "__main__":
+    main()
