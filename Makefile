@@ -66,9 +66,10 @@ check: layout rules test signoff
 crossings: setup
 	signoff run crossings/fro_crossings.toml
 
-plots: setup
+plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_plot.py
 
 clean:
 	rm -rf build

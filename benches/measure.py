@@ -45,6 +45,10 @@ class MeasureError(Exception):
     """A measurement that cannot be made; the caller must count it as failed."""
 
 
+class IrregularOutputs(MeasureError):
+    """Outputs that toggle but skip or bunch their edges, so no steady spacing exists."""
+
+
 # reading
 
 
@@ -233,7 +237,7 @@ def _pair_delays(t, outs, level, t_from):
             missing = rb[k] >= ends
         if missing.any():
             c = int(np.nonzero(missing)[0][0])
-            raise MeasureError(
+            raise IrregularOutputs(
                 f"out{b} has no rising edge in the cycle of out{a} that starts "
                 f"at {starts[c]:.6g} s")
         result.append((rb[k] - starts, ends - starts))
@@ -260,7 +264,7 @@ def _check_steady(deg, what, wrapped=True):
         mean = float(np.mean(deg))
         dev = deg - mean
     if np.max(np.abs(dev)) > STEADY_TOL_DEG:
-        raise MeasureError(
+        raise IrregularOutputs(
             f"{what}: not steady after t_from, per-cycle values run from "
             f"{mean + dev.min():.4g} to {mean + dev.max():.4g} deg")
     return mean
@@ -543,7 +547,9 @@ def tune_points(records, vdd, length):
     carries as a constant column vctrl. Each point gives f_ghz from p0, five spacings and five duties at the outputs, the
     worst output's lowest and highest level, and vtune_v, vdc_v and swing_v. An output with
     fewer than MIN_EDGES rising edges is listed under "stuck": its duty is its time above
-    vdd/2 and the point's spacings are None.
+    vdd/2 and the point's spacings are None. Outputs that toggle but skip or bunch their
+    edges, so that a spacing is not steady, mark the point "irregular": its spacings are None
+    and every duty is the output's time above vdd/2.
     """
     vdd = _finite(vdd, "vdd")
     if vdd <= 0:
@@ -573,11 +579,14 @@ def tune_points(records, vdd, length):
 
         edges = core_edges(t, p0)
         stuck = [k for k, v in enumerate(outs) if len(crossings(t, v, level, "rise")) < MIN_EDGES]
-        if stuck:
-            spacing = [None] * N_PHASES
-        else:
-            spacing = mean_spacing_deg(t, outs, level, t[0])
-        duty = [time_above_pct(t, v, level) if k in stuck else duty_pct(t, v, level, t[0])
+        irregular = None
+        spacing = [None] * N_PHASES
+        if not stuck:
+            try:
+                spacing = mean_spacing_deg(t, outs, level, t[0])
+            except IrregularOutputs as error:
+                irregular = str(error)
+        duty = [time_above_pct(t, v, level) if k in stuck or irregular else duty_pct(t, v, level, t[0])
                 for k, v in enumerate(outs)]
         points.append({
             "control_v": control,
@@ -585,6 +594,7 @@ def tune_points(records, vdd, length):
             "spacing_deg": spacing,
             "duty_pct": duty,
             "stuck": [f"out{k}" for k in stuck],
+            "irregular": irregular,
             "out_low_v": max(float(v.min()) for v in outs),
             "out_high_v": min(float(v.max()) for v in outs),
             "vtune_v": float(np.mean(vtune)),
@@ -754,6 +764,9 @@ def _tune_groups(args, records):
                 _note("tune", f"vctrl {step['control_v']:.3g} V: {', '.join(step['stuck'])} "
                               f"with fewer than {MIN_EDGES} rising edges through vdd/2, "
                               f"spacing_deg not measured")
+            if step["irregular"]:
+                _note("tune", f"vctrl {step['control_v']:.3g} V: {step['irregular']}; "
+                              f"spacing_deg not measured, duty_pct as time above vdd/2")
             figures.append(("f_ghz", step["f_ghz"]))
             figures += [("spacing_deg", value) for value in step["spacing_deg"]]
             figures += [("duty_pct", value) for value in step["duty_pct"]]

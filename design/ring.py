@@ -65,10 +65,11 @@ echo "row $level $gm $gds $&f $&swing $irep $vtune $margin"
 
 
 def load_conductance(corner, workdir, level):
-    # the rppd's conductance at the node level, from the same bar as the stage
+    # the load's conductance at the node level, from the same two bars as the stage
     deck = header(corner) + f"""
 va a 0 {CORNERS[corner]['vdd'] - level}
-xr a 0 0 rppd w=1u l=6u
+xr0 a 0 0 rppd w=0.5u l=5.1u
+xr1 a 0 0 rppd w=0.5u l=5.1u
 .control
 set num_threads=1
 op

@@ -32,6 +32,8 @@ METAL2 = (10, 0)
 SALBLOCK = (28, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 METAL3_PIN = (30, 2)
 METAL3_LABEL = (30, 25)
 NWELL = (31, 0)
@@ -45,30 +47,45 @@ PITCH = 0.51                         # finger pitch of the kit's nmos and pmos
 NMOS_FINGER = 1.5
 PMOS_FINGER = 1.0
 
-# bus field, centred on y = 0: vss shields outside, node k on track BUS_Y[k]
-BUS_Y = [2.0, 1.0, 0.0, -1.0, -2.0]
-SHIELD_Y = [3.0, -3.0]
+# bus field, centred on y = 0, node k on track BUS_Y[k]
+# A vss shield runs between every two buses. Buses side by side coupled ring neighbours by
+# 1.6 fF, four pairs of five (the fifth pair, p4 and p0, lies at the field's two edges), and
+# that coupling grew a period-doubling oscillation at the slow, cold corner at low control.
 BUS_WIDTH = 0.3
-EDGE = 3.15                          # each half starts this far from the centre
+SHIELD_WIDTH = 0.2
+SHIELD_GAP = float(os.environ.get("FRO_SHIELD_GAP", "0.6"))
+_TRACK = BUS_WIDTH / 2 + SHIELD_GAP + SHIELD_WIDTH / 2
+BUS_Y = [4 * _TRACK, 2 * _TRACK, 0.0, -2 * _TRACK, -4 * _TRACK]
+SHIELD_Y = [n * _TRACK for n in (5, 3, 1, -1, -3, -5)]
+EDGE = 5 * _TRACK + SHIELD_WIDTH / 2 + 0.3   # each half starts this far from the centre
 
 # rows of a half, as distance u from its edge of the field
 U_FORWARD_BAR = 0.35                 # forward gates of a half-stage joined on Metal1
 U_GATE = 0.9                         # NMOS gate contacts
 U_NMOS = 1.3                         # NMOS active, 1.5 um
 U_NMOS_DRAIN = 2.05
-U_VSS = (3.4, 4.4)
-U_PTAP = 3.5
-U_PMOS = 5.6                         # PMOS active, 1.0 um
-U_PMOS_DRAIN = 6.1
-U_VDD = (7.3, 8.6)
-U_NTAP = 7.45
-U_RESISTOR = 9.5                     # rppd body, 6 um
-U_VDD_TOP = (15.55, 16.4)
+U_VSS = (3.15, 3.55)
+U_PMOS = 4.35                        # PMOS active, 1.0 um
+U_PMOS_DRAIN = 4.85
+U_VDD = (5.8, 6.2)
+U_RESISTOR = 6.85                    # rppd body
+RESISTOR_LENGTH = 5.1
+U_VDD_TOP = (U_RESISTOR + RESISTOR_LENGTH + 0.05, U_RESISTOR + RESISTOR_LENGTH + 0.8)
+X_PTAP = -1.3                        # substrate tie beside the NMOS row's left end
+X_NTAP = 18.5                        # well tie beside the PMOS row's right end
 
-TAP_OFFSET = 0.25                    # upper-half taps right of a column, lower-half taps left
+# A tap into the field runs on Metal2 or on Metal4 by the parity of its slot, the other way
+# round in the lower half, so the two taps that share a column never run side by side, and
+# every node has as many of each as the others.
+
+# Stages by slot in the upper half; the lower half takes them in reverse, which puts every
+# stage's centroid at the centre. Side by side, half-stages couple their nodes: this order
+# makes neighbouring slots two stages apart, so no ring neighbours sit side by side and the
+# pairs that do are 144 degrees apart.
+SLOT_STAGES = [0, 2, 4, 1, 3]
 VIA = 0.19
 CONT_SIZE = 0.16
-X_LEFT, X_RIGHT = -1.8, 19.3
+X_LEFT = -2.2
 
 
 def region_x(j):
@@ -91,9 +108,9 @@ def make_pcells():
     devices = {
         "fro_nmos_row": ("nmos", {"w": f"{NMOS_FINGER * FINGERS:g}u", "l": "0.13u", "ng": str(FINGERS)}),
         "fro_pmos_row": ("pmos", {"w": f"{PMOS_FINGER * FINGERS:g}u", "l": "0.13u", "ng": str(FINGERS)}),
-        "fro_rppd": ("rppd", {"w": "0.5u", "l": "6u"}),
-        "fro_ptap": ("ptap1", {"w": "0.78u", "l": "18u"}),
-        "fro_ntap": ("ntap1", {"w": "1u", "l": "17u"}),
+        "fro_rppd": ("rppd", {"w": "0.5u", "l": f"{RESISTOR_LENGTH:g}u"}),
+        "fro_ptap": ("ptap1", {"w": "0.78u", "l": "0.78u"}),
+        "fro_ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     }
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
@@ -137,6 +154,18 @@ class Drawing:
         self.square(METAL2, x, y, 0.29)
         self.square(METAL3, x, y, 0.29)
 
+    def via3(self, x, y):
+        self.square(VIA3, x, y, VIA)
+        self.square(METAL3, x, y, 0.29)
+        self.square(METAL4, x, y, 0.29)
+
+    def stack(self, x, y):
+        """Metal2 up to Metal4, with pads large enough for the minimum areas."""
+        self.square(METAL2, x, y, 0.38)
+        self.square(VIA2, x, y, VIA)
+        self.square(METAL3, x, y, 0.38)
+        self.via3(x, y)
+
     def label(self, text, layer, pin, x0, y0, x1, y1):
         self.box(pin, x0, y0, x1, y1)
         self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=layer[1]))
@@ -178,21 +207,22 @@ class Half(Drawing):
 
 def draw_half(top, cells, side, stages):
     h = Half(top, side)
-    offset = TAP_OFFSET * side
 
     # devices
     h.place(cells["fro_nmos_row"], 0, U_NMOS, U_NMOS + NMOS_FINGER)
     h.place(cells["fro_pmos_row"], 0, U_PMOS, U_PMOS + PMOS_FINGER)
-    # taps lie along the rows (the PCells draw them upright)
-    h.place(cells["fro_ptap"], 18.0 + region_x(0) - 0.3, U_PTAP, U_PTAP + 0.78, rotation=1.5707963267948966)
-    h.place(cells["fro_ntap"], 17.3 + region_x(0) - 0.3, U_NTAP, U_NTAP + 1.0, rotation=1.5707963267948966)
+    # one tie at an end of each row is enough: the rows are 18 um long
+    h.place(cells["fro_ptap"], X_PTAP, U_NMOS + 0.36, U_NMOS + 1.14)
+    h.place(cells["fro_ntap"], X_NTAP, U_PMOS, U_PMOS + 1.0)
+    h.ubox(METAL1, X_PTAP + 0.14, U_NMOS + 0.5, X_PTAP + 0.64, U_VSS[1])
+    h.ubox(METAL1, X_NTAP + 0.08, U_PMOS + 0.5, X_NTAP + 0.92, U_VDD[1])
 
     # rails
-    h.ubox(METAL1, -1.0, U_VSS[0], 18.7, U_VSS[1])
-    h.ubox(METAL1, X_LEFT, U_VDD[0], 18.7, U_VDD[1])
+    h.ubox(METAL1, X_PTAP, U_VSS[0], 18.0, U_VSS[1])
+    h.ubox(METAL1, X_LEFT, U_VDD[0], X_NTAP + 1.0, U_VDD[1])
     h.ubox(METAL1, X_LEFT, U_VDD_TOP[0], 18.7, U_VDD_TOP[1])
     h.ubox(METAL1, X_LEFT, U_VDD[0], X_LEFT + 0.4, U_VDD_TOP[1])
-    h.ubox(NWELL, -0.6, U_PMOS - 0.31, 18.3, U_NTAP + 1.24)
+    h.ubox(NWELL, -0.31, U_PMOS - 0.31, X_NTAP + 1.24, U_PMOS + 1.31)
 
     # NMOS sources to vss, dummy pairs shorted
     n_end = U_NMOS + NMOS_FINGER
@@ -217,20 +247,20 @@ def draw_half(top, cells, side, stages):
     h.ubox(GATPOLY, gate_x(first) - 0.065, U_PMOS - 0.55, gate_x(last) + 0.065, U_PMOS - 0.25)
     for j in range(4, FINGERS - 3, 2):
         h.usquare(CONT, region_x(j), U_PMOS - 0.40, CONT_SIZE)
-    h.ubox(METAL1, gate_x(first) - 0.065, U_PMOS - 0.545, 19.15, U_PMOS - 0.255)
-    h.via1(18.9, h.y(U_PMOS - 0.40))
+    h.ubox(METAL1, gate_x(first) - 0.065, U_PMOS - 0.545, X_NTAP + 1.65, U_PMOS - 0.255)
+    h.via1(X_NTAP + 1.4, h.y(U_PMOS - 0.40))
 
     # resistors: near end to the node, far end to the upper vdd rail; dummies at both ends
     resistor_x = [drain_x(3 * k + 1) for k in range(STAGES)]
     dummy_x = [drain_x(-2), drain_x(COLUMNS + 1)]
     for x in resistor_x + dummy_x:
-        h.place(cells["fro_rppd"], x - 0.25, U_RESISTOR, U_RESISTOR + 6.0)
+        h.place(cells["fro_rppd"], x - 0.25, U_RESISTOR, U_RESISTOR + RESISTOR_LENGTH)
     for x in dummy_x:
         h.ubox(METAL1, x - 0.23, U_VDD[1] - 0.05, x + 0.23, U_RESISTOR - 0.3)
     x0, x1 = dummy_x[0] - 0.45, dummy_x[1] + 0.45
-    h.ubox(PSD, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + 6.61)
-    h.ubox(SALBLOCK, x0, U_RESISTOR, x1, U_RESISTOR + 6.0)
-    h.ubox(EXTBLOCK, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + 6.61)
+    h.ubox(PSD, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + RESISTOR_LENGTH + 0.61)
+    h.ubox(SALBLOCK, x0, U_RESISTOR, x1, U_RESISTOR + RESISTOR_LENGTH)
+    h.ubox(EXTBLOCK, x0, U_RESISTOR - 0.61, x1, U_RESISTOR + RESISTOR_LENGTH + 0.61)
 
     for slot, stage in enumerate(stages):
         left, middle, right = (3 * slot + i for i in range(3))
@@ -253,7 +283,7 @@ def draw_half(top, cells, side, stages):
             for column in (left, middle, right):
                 h.via1(drain_x(column), h.y(u))
             h.ubox(METAL2, drain_x(left) - 0.4, u - 0.145, drain_x(right) + 0.4, u + 0.145)
-        h.ubox(METAL2, drain_x(left) + offset - 0.1, U_NMOS_DRAIN, drain_x(left) + offset + 0.1, U_PMOS_DRAIN)
+        h.ubox(METAL2, drain_x(left) - 0.1, U_NMOS_DRAIN, drain_x(left) + 0.1, U_PMOS_DRAIN)
 
         # resistor near end down to the PMOS drains
         x = resistor_x[slot]
@@ -263,31 +293,36 @@ def draw_half(top, cells, side, stages):
         # taps into the field: drain, direct gate, forward gates
         direct_node = (stage - 1) % STAGES
         forward_node = (stage - 2) % STAGES
-        h.ubox(METAL1, drain_x(middle) - 0.15, U_GATE - 0.15, drain_x(middle) + offset + 0.145 * side, U_GATE + 0.15)
-        h.via1(drain_x(middle) + offset, h.y(U_GATE))
-        h.via1(drain_x(right) + offset, h.y(U_FORWARD_BAR))
-        for x, u_start, node in ((drain_x(left) + offset, U_NMOS_DRAIN, stage),
-                                 (drain_x(middle) + offset, U_GATE, direct_node),
-                                 (drain_x(right) + offset, U_FORWARD_BAR, forward_node)):
-            h.box(METAL2, x - 0.1, h.y(u_start), x + 0.1, BUS_Y[node])
-            h.via2(x, BUS_Y[node])
+        h.via1(drain_x(middle), h.y(U_GATE))
+        h.via1(drain_x(right), h.y(U_FORWARD_BAR))
+        on_metal2 = (slot % 2 == 0) == (side > 0)
+        for x, u_start, node in ((drain_x(left), U_NMOS_DRAIN, stage),
+                                 (drain_x(middle), U_GATE, direct_node),
+                                 (drain_x(right), U_FORWARD_BAR, forward_node)):
+            if on_metal2:
+                h.box(METAL2, x - 0.1, h.y(u_start), x + 0.1, BUS_Y[node])
+                h.via2(x, BUS_Y[node])
+            else:
+                h.stack(x, h.y(u_start))
+                h.box(METAL4, x - 0.1, h.y(u_start), x + 0.1, BUS_Y[node])
+                h.via3(x, BUS_Y[node])
 
 
 def draw(cells):
     top = gdstk.Cell("fro_core")
     d = Drawing(top)
-    draw_half(top, cells, +1, [0, 1, 2, 3, 4])
-    draw_half(top, cells, -1, [4, 3, 2, 1, 0])
+    draw_half(top, cells, +1, SLOT_STAGES)
+    draw_half(top, cells, -1, SLOT_STAGES[::-1])
 
     # bus field
     bus_left, bus_right = drain_x(0) - 0.5, drain_x(COLUMNS - 1) + 0.5
     for y in BUS_Y:
         d.box(METAL3, bus_left, y - BUS_WIDTH / 2, bus_right, y + BUS_WIDTH / 2)
     for y in SHIELD_Y:
-        d.box(METAL3, -1.0, y - BUS_WIDTH / 2, 18.3, y + BUS_WIDTH / 2)
+        d.box(METAL3, -1.0, y - SHIELD_WIDTH / 2, 18.3, y + SHIELD_WIDTH / 2)
 
     # the two halves' rails and vtune lines joined at the array's ends
-    x_vss, x_vdd, x_vtune = -0.8, X_LEFT + 0.2, 18.9
+    x_vss, x_vdd, x_vtune = -0.8, X_LEFT + 0.2, X_NTAP + 1.4
     y_vss = EDGE + sum(U_VSS) / 2
     y_vdd = EDGE + sum(U_VDD) / 2
     y_vtune = EDGE + U_PMOS - 0.40
@@ -303,9 +338,9 @@ def draw(cells):
     # ports
     for node, y in enumerate(BUS_Y):
         d.label(f"p{node}", METAL3_LABEL, METAL3_PIN, bus_left, y - BUS_WIDTH / 2, bus_left + 0.6, y + BUS_WIDTH / 2)
-    d.label("vtune", METAL1_LABEL, METAL1_PIN, 18.5, y_vtune - 0.145, 19.1, y_vtune + 0.145)
-    d.label("vdd", METAL1_LABEL, METAL1_PIN, X_LEFT, y_vdd - 0.3, X_LEFT + 0.6, y_vdd + 0.3)
-    d.label("vss", METAL1_LABEL, METAL1_PIN, 0.0, y_vss - 0.3, 0.6, y_vss + 0.3)
+    d.label("vtune", METAL1_LABEL, METAL1_PIN, x_vtune - 0.8, y_vtune - 0.145, x_vtune - 0.2, y_vtune + 0.145)
+    d.label("vdd", METAL1_LABEL, METAL1_PIN, X_LEFT, y_vdd - 0.15, X_LEFT + 0.6, y_vdd + 0.15)
+    d.label("vss", METAL1_LABEL, METAL1_PIN, 0.0, y_vss - 0.15, 0.6, y_vss + 0.15)
     return top
 
 

@@ -1081,3 +1081,20 @@ def test_cli_tune_fails(tmp_path, case):
 def test_none_figure_prints_nan(capsys):
     m._emit([("spacing_deg", None), ("f_ghz", 8.0)])
     assert capsys.readouterr().out == "spacing_deg = nan\nf_ghz = 8\n"
+
+
+def test_tune_irregular_outputs():
+    # out2 drops every third cycle, as a buffer at its speed limit does
+    data = point_data(8)
+    t = data["time"]
+    cycle = np.floor(8e9 * t - 2 / 5.0 - 0.3)
+    data["out2"] = np.where(np.mod(cycle, 3) == 0, 0.0, data["out2"])
+    points = m.tune_points(at_controls([point_data(7), data]), 1.2, POINT_WINDOW)
+    p = points[1]
+    assert p["stuck"] == []
+    assert p["irregular"]
+    assert p["spacing_deg"] == [None] * 5
+    assert p["duty_pct"][2] == pytest.approx(100 * 0.5 * 2 / 3, abs=1.5)
+    assert p["duty_pct"][0] == pytest.approx(50.0, abs=1.0)
+    assert points[0]["irregular"] is None and None not in points[0]["spacing_deg"]
+    assert p["f_ghz"] == pytest.approx(8.0, rel=1e-3)
