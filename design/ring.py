@@ -68,8 +68,8 @@ def load_conductance(corner, workdir, level):
     # the load's conductance at the node level, from the same two bars as the stage
     deck = header(corner) + f"""
 va a 0 {CORNERS[corner]['vdd'] - level}
-xr0 a 0 0 rppd w=0.5u l=5.1u
-xr1 a 0 0 rppd w=0.5u l=5.1u
+xr0 a 0 0 rppd w=0.5u l=4.8u
+xr1 a 0 0 rppd w=0.5u l=4.8u
 .control
 set num_threads=1
 op

@@ -446,3 +446,56 @@ linear range. No stage-by-stage estimate promises more than the 5.5 GHz that the
 bound run found with power ignored (case R27), so no further buffer was drawn for the slow corners.
 The rows duty, phase_spacing and startup at slow and slow_cold stay open with these figures (see
 the pending list).
+
+Wiring of the first drawn core took 37 fF a node
+------------------------------------------------
+
+The first layout put all five stages in one NMOS row, one PMOS row and one resistor row of 30
+columns, with the columns of each stage interleaved in the pattern ABCDEEDCBA and a field of five
+Metal3 buses between the rows, 0.3 um apart, reached by two Metal2 straps a column. It was DRC and
+LVS clean, but the extraction (``signoff extract signoff/fro_core.toml``, capacitors summed on
+each node) gave 36.3 to 37.6 fF of wiring on every node, most of it between straps and buses of
+different nodes at 0.3 um spacing, against the 2 fF the schematic had estimated. The core was
+redrawn as two mirrored halves of five half-stages each around the bus field, so that a stage's
+three drains join locally and a node reaches its bus through six taps instead of eighteen. That
+brought the wiring to 16.7 to 17.1 fF, and the frequency at slow and 0.9 V from 9.47 GHz on the
+schematic to 7.74 GHz (bench ``tune`` at slow with the drawn core, ``signoff sim``), an 18% loss.
+
+Taps into the field were then split between Metal2 and Metal4, so that the two taps sharing a
+column never run side by side, and the substrate and well ties moved from full-length strips to
+the row ends (the rows are 18 um long, well inside the 20 um of LU.b), which brought the PMOS row
+and the resistors 1.3 um nearer. The wiring fell to 15.3 to 15.7 fF and the frequency rose to 7.95
+GHz. Moving the buses apart or closer (0.6 to 1.6 um pitch) changed the wiring by less than 0.6 fF,
+because the rest sits in the devices' own strips, the drain bars, the gate straps and the PMOS
+side, which the layout cannot shorten further. The load was then trimmed (next entries).
+
+Neighbouring buses grew a period-doubling at slow_cold
+------------------------------------------------------
+
+With the buses in the order p0 to p4, ring neighbours sat side by side and coupled by 2.3 to 3.2
+fF, except p4 and p0 at the field's two edges (1.5 fF). In bench ``tune`` at slow_cold and 0.2 V
+control the core's period then alternated from cycle to cycle, by 4 ps after 3 ns and 157 ps at 8
+ns, and the post failed with "p0 not steady". The old schematic core shows no alternation (0.3 ps
+at most at every corner of the previous whole run). Copies of that run with the extracted
+capacitors edited showed the cause: with the node-to-node capacitors moved to ground the
+alternation stayed under 5 ps, with only the neighbour pairs kept it grew as before, and adding
+the missing 1.6 fF between p4 and p0 did not stop it. It also grows slowly with no coupling at all
+(to 4.9 ps at 8 ns with every capacitor to ground, 0.8 ps for the schematic core with 15 fF to
+ground on every node), so the core is near this edge at slow_cold and 0.2 V, where its gain is
+highest, and neighbour coupling pushes it over. The fix is in the layout: a vss shield between
+every two buses, and the half-stages placed in the order 0, 2, 4, 1, 3 (reversed in the lower
+half), so that half-stages side by side are two stages apart. Neighbour coupling is now 1.8 to 2.0
+fF on all five pairs and the alternation reaches 4.7 ps at 8 ns. It still grows, so at slow_cold
+and 0.2 V the outputs' spacing is not steady over the tuning bench's window and the point prints
+no spacing (see the pending list).
+
+Extraction loss at the slow corner
+----------------------------------
+
+The shields and the new order cost 1.6 fF of effective load (the pairs side by side are now 144
+degrees apart), and the frequency at slow and 0.9 V fell to 7.75 GHz with 5.8 squares of load,
+below the 8 GHz of f_slow. The load was trimmed from 6 to 5.1 squares, which raises the top of the
+range by a third of the change, to 8.09 GHz at slow (bench ``tune`` at slow on the drawn core).
+The trim lowers gmR by 15% at every point, further below the gain window's floor at slow, and
+start-up at slow and 0.2 V, met on the schematic at 1.88 ns, now takes longer than the 3 ns run.
+The frequency lost to extraction is recorded in the results; the plan's 10% budget is not met.

@@ -1,11 +1,10 @@
 """Layout of fro_core: the five stages interleaved in two mirrored halves around a field of
-five buses, one per ring node.
+five shielded buses, one per ring node.
 
 Each half holds an NMOS row, a PMOS row and a resistor row, cut into five half-stages of three
-columns (forward, direct, forward). The upper half runs stages 0 to 4 from left to right, the
-lower half 4 to 0, so every stage and every device kind has its centroid at the array's centre.
-A node reaches its bus once from each half, so its taps add up to the same length whichever track
-its bus takes.
+columns (forward, direct, forward). The lower half takes the upper half's stages in reverse, so
+every stage and every device kind has its centroid at the array's centre. A node reaches its bus
+once from each half, so its taps add up to the same length whichever track its bus takes.
 """
 
 import json
@@ -47,17 +46,12 @@ PITCH = 0.51                         # finger pitch of the kit's nmos and pmos
 NMOS_FINGER = 1.5
 PMOS_FINGER = 1.0
 
-# bus field, centred on y = 0, node k on track BUS_Y[k]
-# A vss shield runs between every two buses. Buses side by side coupled ring neighbours by
-# 1.6 fF, four pairs of five (the fifth pair, p4 and p0, lies at the field's two edges), and
-# that coupling grew a period-doubling oscillation at the slow, cold corner at low control.
+# bus field, centred on y = 0: node k on track BUS_Y[k], vss shields outside
 BUS_WIDTH = 0.3
 SHIELD_WIDTH = 0.2
-SHIELD_GAP = float(os.environ.get("FRO_SHIELD_GAP", "0.6"))
-_TRACK = BUS_WIDTH / 2 + SHIELD_GAP + SHIELD_WIDTH / 2
-BUS_Y = [4 * _TRACK, 2 * _TRACK, 0.0, -2 * _TRACK, -4 * _TRACK]
-SHIELD_Y = [n * _TRACK for n in (5, 3, 1, -1, -3, -5)]
-EDGE = 5 * _TRACK + SHIELD_WIDTH / 2 + 0.3   # each half starts this far from the centre
+BUS_Y = [2.0, 1.0, 0.0, -1.0, -2.0]
+SHIELD_Y = [3.0, -3.0]
+EDGE = 3.3                           # each half starts this far from the centre
 
 # rows of a half, as distance u from its edge of the field
 U_FORWARD_BAR = 0.35                 # forward gates of a half-stage joined on Metal1
@@ -69,7 +63,7 @@ U_PMOS = 4.35                        # PMOS active, 1.0 um
 U_PMOS_DRAIN = 4.85
 U_VDD = (5.8, 6.2)
 U_RESISTOR = 6.85                    # rppd body
-RESISTOR_LENGTH = 5.1
+RESISTOR_LENGTH = 4.8
 U_VDD_TOP = (U_RESISTOR + RESISTOR_LENGTH + 0.05, U_RESISTOR + RESISTOR_LENGTH + 0.8)
 X_PTAP = -1.3                        # substrate tie beside the NMOS row's left end
 X_NTAP = 18.5                        # well tie beside the PMOS row's right end
@@ -79,10 +73,8 @@ X_NTAP = 18.5                        # well tie beside the PMOS row's right end
 # every node has as many of each as the others.
 
 # Stages by slot in the upper half; the lower half takes them in reverse, which puts every
-# stage's centroid at the centre. Side by side, half-stages couple their nodes: this order
-# makes neighbouring slots two stages apart, so no ring neighbours sit side by side and the
-# pairs that do are 144 degrees apart.
-SLOT_STAGES = [0, 2, 4, 1, 3]
+# stage's centroid at the centre.
+SLOT_STAGES = [0, 1, 2, 3, 4]
 VIA = 0.19
 CONT_SIZE = 0.16
 X_LEFT = -2.2
@@ -112,8 +104,10 @@ def make_pcells():
         "fro_ptap": ("ptap1", {"w": "0.78u", "l": "0.78u"}),
         "fro_ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     }
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
+    if not os.path.isdir(kit):
+        sys.exit(f"no KLayout technology of the kit at {kit}; set PDK_ROOT")
+    env = dict(os.environ, KLAYOUT_PATH=kit)
     cells = {}
     for name, (device, params) in devices.items():
         out = pcell_dir / f"{name}.gds"

@@ -53,10 +53,12 @@ tools below are present.
 
 | Command | What it does |
 |---|---|
-| `make run` | runs every bench of the whole circuit at the typical corner (start-up, tuning, 8 GHz power, buffer loops, tuning bias, input load), prints every figure, then fails naming any bench that missed a row |
-| `make check` | the tests: measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make run` | draws the core, then runs every bench of the whole circuit at the typical corner (start-up, tuning, 8 GHz power, buffer loops, tuning bias, input load), prints every figure, then fails naming any bench that missed a row |
+| `make check` | the tests: draws the core and measures two kit rules on it, runs the measurement and rule-script tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets: `make tables` (device tables), `make size` (predicted operating points), `make ring`
+Other targets: `make layout` (writes `build/gds/fro_core.gds` from the kit's PCells),
+`make rules` (LU.b and the wide-line spacing rules measured on it by `layout/rules.py`),
+`make tables` (device tables), `make size` (predicted operating points), `make ring`
 (the ring with its tuning bias at the eight control points at every corner), `make speed` (the
 buffer's stage-by-stage speed estimate), `make crossings` (the crossings of the specification's
 ranges, outside CI) and `make plots` (datasheet plots from the last run, needs matplotlib, which
@@ -68,8 +70,10 @@ the target installs).
 |---|---|
 | `signoff` | the project's sign-off command. It runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 | all simulation, one thread a run |
+| KLayout 0.30 | the kit's PCells for the drawn core (`layout/pcell.py`), and the kit's DRC deck, which `signoff` runs |
+| Magic and netgen | extraction and LVS of the drawn core, run by `signoff` |
 | IHP SG13G2 PDK 0.3.0 | at `$PDK_ROOT/ihp-sg13g2`; models compiled for ngspice (PSP 103 through OSDI) |
-| Python 3 with numpy and pytest | tables, sizing and waveform measurements (`benches/measure.py`) and their tests |
+| Python 3 with numpy, pytest and gdstk | tables, sizing, waveform measurements (`benches/measure.py`), the layout script and the rule script, and their tests |
 | GNU make | drives it all |
 
 ## Layout of the project
@@ -77,9 +81,10 @@ the target installs).
 | Folder | Contents |
 |---|---|
 | `ip/` | the blocks, hand-written SPICE: `fro_stage`, `fro_core`, `fro_tune`, `fro_buf`, `fro_top` |
+| `layout/` | `fro_core.py` (the drawn core), `pcell.py` (one kit PCell through KLayout), `rules.py` (two kit rules measured on the GDS) |
 | `benches/` | the ngspice testbenches and `measure.py` |
 | `design/` | `tables.py` and its tables, `size.py`, `ring.py`, `buffer_speed.py` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`fro.toml` for the whole circuit, `fro_core.toml` for the drawn core alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, run outside CI |
-| `tests/` | measurement tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `tests/` | measurement and rule-script tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
