@@ -152,8 +152,10 @@ in the runs named in the datasheet.
      - The buffer must keep switching through the common step, for example with a slicer comparing
        p[k] with p[k+2], or a first coupling that settles while its stage switches.
      - Rows main_tt and startup at tt and fast.
-     - Open at tt and 0.9 V (3 ns in the 3 ns run; 3.61 ns in a 6 ns copy of the deck); met at tt
-       and 0.2 V (0.90 ns) and at fast (0.54 and 0.45 ns). An NMOS pair and inverter-only
+     - Met with the drawn core: 0.92 and 1.94 ns at tt, 0.55 and 0.37 ns at fast (whole run of
+       2026-12-25). The drawn core's wiring brought the top of the range at tt from 9.31 to 8.43
+       GHz, where the buffer follows through the step; with 1.94 ns the margin is small. On the
+       schematic core it was open (3.61 ns in a 6 ns copy of the deck). An NMOS pair and inverter-only
        comparators of p[k] against p[k+2] remove the step, but with two inputs a node each gets
        half the load budget and too little swing for any inverter chain to restore at 9.3 GHz;
        cancelling the step at the slicer's gate breaks the load budget and locked at best in
@@ -174,16 +176,21 @@ in the runs named in the datasheet.
      - Centre gmR about 15% higher at every point, traded against the frequency at slow.
      - Row gain_window (bench ``model``); ``design/ring.py`` at the eight control points at every
        corner.
-     - Open. Three stages were tried; each gains about as much gmR as it loses frequency at slow
-       (``doc/failures.rst``, gain window). The model bench is not built yet.
+     - Open, and further off. Three stages were tried; each gains about as much gmR as it loses
+       frequency at slow (``doc/failures.rst``, gain window). The drawn core's wiring then forced
+       the load down from 6 to 4.8 squares to keep 8 GHz, which lowers gmR by 20% at every point
+       (0.93 at slow and 100 uA with a load for the wiring, ``design/ring.py``). The model bench is
+       not built yet.
    * - R14
      - The spacing's mismatch spread is 2.17, 2.08 and 2.24 ps on three pairs at tt, against 2 ps
        and a 1.45 ps budget, and the shares of the ring and the buffers are unknown.
      - moderate
      - Split the shares by drawing mismatch in one part only, and cut the larger.
      - Rows mismatch_01 to mismatch_40; the split runs, recorded.
-     - Met: 1.62, 1.62, 1.31, 1.28 and 1.47 ps (bench ``mismatch``, 30 samples, whole run of
-       2026-12-25). The split, on the buffer before its resize, ran ``signoff sim
+     - Open again with the drawn core: 1.88, 1.63, 1.65, 1.96 and 2.30 ps (bench ``mismatch``, 30
+       samples, whole run of 2026-12-25); 8 GHz now sits at 0.80 V control, near the top of the
+       range. On the schematic core the five read 1.62, 1.62, 1.31, 1.28 and 1.47 ps. The split, on
+       the schematic core and the buffer before its resize, ran ``signoff sim
        signoff/fro.toml mismatch --corner tt`` in scratch copies of the project in which the
        other part's devices carry the kit's mm_ok=0 (no mismatch), each followed by an idle copy
        with mm_ok=1 so that every other device draws the same numbers (core node levels equal to
@@ -237,12 +244,13 @@ in the runs named in the datasheet.
        load.
      - Bench ``tune`` at slow (node p0) and bench ``inload`` at every corner; the extracted core
        later.
-     - Open by 0.02 GHz and 0.35 fF: 8.98 GHz at p0 at slow and 0.9 V with the buffers attached
-       (bench ``tune``), and each node's buffer takes 5.30 fF at tt, 4.72 at slow, 4.67 at
-       slow_cold and 5.85 fF at fast (bench ``inload``), whole run of 2026-12-25; rows f_slow_loaded
-       and input_load of the project's own. Every node carries one identical buffer. A narrower
-       slicer meets both but moves the duty at slow_cold out of its limits
-       (``doc/failures.rst``, buffer input load).
+     - Open. Each node's buffer takes 5.31 fF at tt, 4.71 at slow, 4.64 at slow_cold and 5.88 fF
+       at fast (bench ``inload``); every node carries one identical buffer. With the drawn core
+       the frequency at slow and 0.9 V is 8.58 GHz (f_slow met) against 10.55 GHz for the same
+       netlist without wire: the wiring of 15.2 to 15.7 fF a node costs 18.6%, not 10%, and the
+       load was trimmed to 4.8 squares to keep 8 GHz at every corner. Whole run of 2026-12-25;
+       rows f_slow_loaded and input_load of the project's own (``doc/failures.rst``, buffer
+       input load and extraction loss).
    * - R20
      - The first fix of R12 misread its cause: the 144-degree component falls to 0.39 of its start
        inside the 5 mV window, and the figure read 1 because its envelope was a maximum over a

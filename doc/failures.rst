@@ -259,9 +259,11 @@ that change as a wrong charge whatever the first gate does; and in steady state 
 only 1.14 V against the 1.08 V that t_lock asks for, so the chain has almost no margin left at
 9.3 GHz.
 
-main_tt and startup at tt and 0.9 V stay open with the 3 ns of the 3 ns run (see the pending
-list). A buffer that meets this row needs gain at 9 GHz that sg13_lv inverters do not have, for
-example CML stages ahead of a final inverter, at a power and a plan change not made here.
+On the schematic core, main_tt and startup at tt and 0.9 V stayed at the 3 ns of the 3 ns run. A
+buffer that meets the row at 9.3 GHz needs gain that sg13_lv inverters do not have, for example
+CML stages ahead of a final inverter, at a power and a plan change not made here. With the drawn
+core the top of the range at tt is 8.43 GHz, and the same buffer locks in 1.94 ns there (whole run
+of 2026-12-25), so the row is met with little margin.
 
 Gain window against the frequency at slow
 -----------------------------------------
@@ -463,39 +465,44 @@ schematic to 7.74 GHz (bench ``tune`` at slow with the drawn core, ``signoff sim
 
 Taps into the field were then split between Metal2 and Metal4, so that the two taps sharing a
 column never run side by side, and the substrate and well ties moved from full-length strips to
-the row ends (the rows are 18 um long, well inside the 20 um of LU.b), which brought the PMOS row
-and the resistors 1.3 um nearer. The wiring fell to 15.3 to 15.7 fF and the frequency rose to 7.95
+the row ends (the rows are 18 um long, inside the 20 um of LU.b), which brought the PMOS row and
+the resistors 1.3 um nearer. The wiring fell to 15.2 to 15.7 fF and the frequency rose to 7.95
 GHz. Moving the buses apart or closer (0.6 to 1.6 um pitch) changed the wiring by less than 0.6 fF,
 because the rest sits in the devices' own strips, the drain bars, the gate straps and the PMOS
-side, which the layout cannot shorten further. The load was then trimmed (next entries).
+side. The load was then trimmed (the last entry).
 
-Neighbouring buses grew a period-doubling at slow_cold
-------------------------------------------------------
+Period doubling at slow_cold and low control
+--------------------------------------------
 
-With the buses in the order p0 to p4, ring neighbours sat side by side and coupled by 2.3 to 3.2
-fF, except p4 and p0 at the field's two edges (1.5 fF). In bench ``tune`` at slow_cold and 0.2 V
-control the core's period then alternated from cycle to cycle, by 4 ps after 3 ns and 157 ps at 8
-ns, and the post failed with "p0 not steady". The old schematic core shows no alternation (0.3 ps
-at most at every corner of the previous whole run). Copies of that run with the extracted
-capacitors edited showed the cause: with the node-to-node capacitors moved to ground the
-alternation stayed under 5 ps, with only the neighbour pairs kept it grew as before, and adding
-the missing 1.6 fF between p4 and p0 did not stop it. It also grows slowly with no coupling at all
-(to 4.9 ps at 8 ns with every capacitor to ground, 0.8 ps for the schematic core with 15 fF to
-ground on every node), so the core is near this edge at slow_cold and 0.2 V, where its gain is
-highest, and neighbour coupling pushes it over. The fix is in the layout: a vss shield between
-every two buses, and the half-stages placed in the order 0, 2, 4, 1, 3 (reversed in the lower
-half), so that half-stages side by side are two stages apart. Neighbour coupling is now 1.8 to 2.0
-fF on all five pairs and the alternation reaches 4.7 ps at 8 ns. It still grows, so at slow_cold
-and 0.2 V the outputs' spacing is not steady over the tuning bench's window and the point prints
-no spacing (see the pending list).
+With 5.8 squares of load, bench ``tune`` at slow_cold and 0.2 V control showed the drawn core's
+period alternating from cycle to cycle, by 4 ps after 3 ns and 157 ps at 8 ns, and its post failed
+with "p0 not steady". The schematic core of the previous whole run shows no alternation (0.3 ps at
+most at every corner). Copies of that run with the extracted capacitors edited showed two causes
+together. The buses side by side couple ring neighbours by 2.3 to 3.2 fF, except p4 and p0 at the
+field's two edges (1.5 fF); with those capacitors moved to ground the alternation stayed under 5
+ps, and adding the missing 1.6 fF between p4 and p0 did not stop it. It also grows without any
+coupling (4.9 ps at 8 ns with every capacitor to ground, 0.8 ps for the schematic core with 15 fF
+to ground on every node): the core is near this edge where its gain is highest, at slow_cold and
+low control, and more node capacitance pushes it over.
+
+A vss shield between every two buses and the half-stages in the order 0, 2, 4, 1, 3, so that no
+ring neighbours sat side by side, cut the growth to 4.7 ps at 8 ns but cost 1.6 fF of effective
+load and 0.4 GHz at slow. The load trim to 4.8 squares (next entry) lowers the gain by 20% at
+every point, and with it the plain field is steady at 0.2 V (0.1 ps) at slow_cold, so the plain
+field was kept for its lower load. At slow_cold and 0.3 V the alternation still grows, from 0.2 to
+2.1 ps over the last 6 ns of the run, and the outputs' spacing is not steady there; the point
+prints no spacing (see the pending list).
 
 Extraction loss at the slow corner
 ----------------------------------
 
-The shields and the new order cost 1.6 fF of effective load (the pairs side by side are now 144
-degrees apart), and the frequency at slow and 0.9 V fell to 7.75 GHz with 5.8 squares of load,
-below the 8 GHz of f_slow. The load was trimmed from 6 to 5.1 squares, which raises the top of the
-range by a third of the change, to 8.09 GHz at slow (bench ``tune`` at slow on the drawn core).
-The trim lowers gmR by 15% at every point, further below the gain window's floor at slow, and
-start-up at slow and 0.2 V, met on the schematic at 1.88 ns, now takes longer than the 3 ns run.
-The frequency lost to extraction is recorded in the results; the plan's 10% budget is not met.
+With the wiring above, 6 squares of load gave 7.95 GHz at slow and 0.9 V, and 5.8 squares 8.04
+GHz, with 8.0 GHz at tt barely reached (7.96 GHz with 5.1 squares and the shielded field), which
+also left the mismatch bench's search for 8 GHz at the top of the range at tt, where the spread
+reached 2.03 and 2.39 ps on two pairs. The load is now 4.8 squares, which raises the top of the
+range by about a third of the change at every corner. The trim lowers gmR by 20% at every point,
+further below the gain window's floor at slow, and start-up at slow and 0.2 V, met on the
+schematic at 1.88 ns, takes longer than the 3 ns run. On the schematic without wire, the same core
+reaches 10.55 GHz at slow and 0.9 V (``signoff sim signoff/fro.toml tune --corner slow
+--schematic``); the drawn core's figure is in the results, and the plan's 10% budget for the
+extraction loss is not met.

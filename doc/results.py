@@ -57,7 +57,7 @@ def main():
     values = defaultdict(list)
     with (args.spec / "values.csv").open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             values[record["row"], corner].append(float(record["value"]))
     status = statuses(args.spec / "table.md")
 

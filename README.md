@@ -25,26 +25,29 @@ out[j] buffers p[-j mod 5], so out[j+1] rises 72 degrees after out[j].
 
 ## Results
 
-| Figure (row) | Limit | tt | slow | slow_cold | fast | View |
-|---|---|---|---|---|---|---|
-| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.90 / 3 (missed) | 1.88 / 3 (missed) | 3 / 3 (missed) | 0.54 / 0.45 | schematic |
-| 144-degree growth (reverse_decays) | <= 1 | 0.14 | 0.08 | 0.15 | 0.29 | schematic |
-| frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.63 / 9.31 | 3.87 / 8.98 | 3.53 / 9.01 | 5.57 / 10.21 | schematic |
-| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.130 | 0.182 | 0.101 | 0.150 | schematic |
-| duty cycle across tuning, % (duty) | 45 to 55 | 48.2 to 50.1 | 100 from 0.5 V (missed) | 0 from 0.6 V (missed) | 49.5 to 50.1 | schematic |
-| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 71.99 to 72.01 | not measured from 0.5 V | not measured from 0.5 V | 72.00 | schematic |
-| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 1.62 | | | | schematic |
-| supply power at 8 GHz, mW (power) | <= 20 | 15.38 | | | | schematic |
-| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 | schematic |
+| Figure (row) | Limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | 3 / 3 (missed) | 3 / 3 (missed) | 0.55 / 0.37 |
+| 144-degree growth (reverse_decays) | <= 1 | 0.18 | 0.24 | 0.15 | 0.23 |
+| frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.43 / 8.43 | 3.73 / 8.58 | 3.46 / 8.69 | 5.35 / 9.26 |
+| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.077 | 0.120 |
+| duty cycle across tuning, % (duty) | 45 to 55 | 49.4 to 49.9 | 100 from 0.6 V (missed) | 0 from 0.6 V (missed) | 49.6 to 50.0 |
+| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 70.61 to 73.19 | not measured from 0.6 V | not measured at 0.3 V and from 0.5 V | 70.72 to 73.21 |
+| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 2.30 (missed, one pair) | | | |
+| supply power at 8 GHz, mW (power) | <= 20 | 16.48 | | | |
+| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 |
 
-All figures are from `signoff run signoff/fro.toml` on 2026-12-25 (SIGNOFF OPEN). At slow and
-slow_cold the buffer outputs toggle only up to 0.4 V control (4.63 and 4.14 GHz); above it they
-sit at one rail, the slow-corner limit of sg13_lv at 1.08 V recorded in `doc/failures.rst`. Start-up
-at tt and 0.9 V is not met, so this is not a sign-off (see `signoff/pending`).
+All figures are from `signoff run signoff/fro.toml` on 2026-12-25, with the drawn core extracted
+and fro_tune and the buffers from their netlists. At slow and slow_cold the buffer outputs toggle
+only up to 0.4 V control; above it they sit at one rail, the slow-corner limit of sg13_lv at 1.08 V
+recorded in `doc/failures.rst`. The open rows and their reasons are in `signoff/pending`, so this
+is not a sign-off.
 
-Every figure is from the schematic with estimated wire loads; the core is not drawn yet. The
-figures at every corner, the plan's budgets, the crossings and the open rows with their reasons
-are in the datasheet (`doc/datasheet.rst`) and in `signoff/pending`.
+The drawn core (`signoff run signoff/fro_core.toml`, SIGNOFF PASS) is DRC and LVS clean, its five
+node capacitances agree within 0.84% (budget 1%), and its planted layout fault is caught by LVS.
+Its wiring, 15.2 to 15.7 fF a node, costs 18.6% of the frequency at slow and 0.9 V against the
+netlist without wire (budget 10%). The figures at every corner, the plan's budgets, the layout,
+the crossings and the open rows are in the datasheet (`doc/datasheet.rst`).
 
 ## Commands
 
