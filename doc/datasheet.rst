@@ -227,7 +227,11 @@ pair, the direct pair, a forward pair) with two dummy fingers at each row end. T
 takes the upper half's stages in reverse, so every stage, and every device kind within it, has
 its centroid at the array's centre. A node reaches its bus once from each half for each of its
 three tap kinds (drain, direct gate, forward gate), so the taps of every node add up to the same
-length, and every bus spans the whole array. The area is 704 um\ :sup:`2` (22.4 by 31.5 um).
+length, and every bus spans the whole array. A tap runs on Metal2 or on Metal4 by the parity of
+its slot, so that the two taps sharing a column never run side by side. The split of a node's tap
+length between the two layers is therefore not the same on every node (up to 4 um a tap kind
+between p0 and p4); the plain field has no order in which every node keeps both its taps on one
+layer without two taps of a column meeting. The area is 704 um\ :sup:`2` (22.4 by 31.5 um).
 
 .. list-table::
    :header-rows: 1
