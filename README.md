@@ -25,17 +25,17 @@ out[j] buffers p[-j mod 5], so out[j+1] rises 72 degrees after out[j].
 
 ## Results
 
-| Figure (row) | Limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | 3 / 3 (missed) | 3 / 3 (missed) | 0.55 / 0.37 |
-| 144-degree growth (reverse_decays) | <= 1 | 0.18 | 0.24 | 0.15 | 0.23 |
-| frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.43 / 8.43 | 3.73 / 8.58 | 3.46 / 8.69 | 5.35 / 9.26 |
-| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.077 | 0.120 |
-| duty cycle across tuning, % (duty) | 45 to 55 | 49.4 to 49.9 | 100 from 0.6 V (missed) | 0 from 0.6 V (missed) | 49.6 to 50.0 |
-| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 70.61 to 73.19 | not measured from 0.6 V | not measured at 0.3 V and from 0.5 V | 70.72 to 73.21 |
-| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 2.30 (missed, one pair) | | | |
-| supply power at 8 GHz, mW (power) | <= 20 | 16.48 | | | |
-| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 |
+| Figure (row) | Limit | tt | slow | slow_cold | fast | View |
+|---|---|---|---|---|---|---|
+| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | 3 / 3 (missed) | 3 / 3 (missed) | 0.55 / 0.37 | extracted core |
+| 144-degree growth (reverse_decays) | <= 1 | 0.18 | 0.24 | 0.15 | 0.23 | extracted core |
+| frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.43 / 8.43 | 3.73 / 8.58 | 3.46 / 8.69 | 5.35 / 9.26 | extracted core |
+| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.077 | 0.120 | extracted core |
+| duty cycle across tuning, % (duty) | 45 to 55 | 49.4 to 49.9 | 100 from 0.6 V (missed) | 54.9 to 56.5 at 0.2 V, 0 from 0.6 V (missed) | 49.6 to 50.0 | extracted core |
+| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 70.61 to 73.19 | not measured from 0.6 V | not measured at 0.3 V and from 0.5 V | 70.72 to 73.21 | extracted core |
+| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 2.30 (missed, one pair) | | | | extracted core |
+| supply power at 8 GHz, mW (power) | <= 20 | 16.48 | | | | extracted core |
+| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 | schematic, buffer alone |
 
 All figures are from `signoff run signoff/fro.toml` on 2026-12-25, with the drawn core extracted
 and fro_tune and the buffers from their netlists. At slow and slow_cold the buffer outputs toggle
