@@ -465,9 +465,9 @@ schematic to 7.74 GHz (bench ``tune`` at slow with the drawn core, ``signoff sim
 
 Taps into the field were then split between Metal2 and Metal4, so that the two taps sharing a
 column never run side by side, and the substrate and well ties moved from full-length strips to
-the row ends (the rows are 18 um long, inside the 20 um of LU.b), which brought the PMOS row and
-the resistors 1.3 um nearer. The wiring fell to 15.2 to 15.7 fF and the frequency rose to 7.95
-GHz. Moving the buses apart or closer (0.6 to 1.6 um pitch) changed the wiring by less than 0.6 fF,
+the row ends (the rows are 18 um long, inside the 20 um of LU.b), which brought the PMOS row 1.25
+um and the resistors 2.65 um nearer to the NMOS row. The wiring fell to 15.2 to 15.7 fF and the frequency rose to 7.95
+GHz. Moving the buses apart or closer (0.8 to 1.6 um pitch) changed the wiring by less than 0.6 fF,
 because the rest sits in the devices' own strips, the drain bars, the gate straps and the PMOS
 side. The load was then trimmed (the last entry).
 
@@ -481,13 +481,13 @@ most at every corner). Copies of that run with the extracted capacitors edited s
 together. The buses side by side couple ring neighbours by 2.3 to 3.2 fF, except p4 and p0 at the
 field's two edges (1.5 fF); with those capacitors moved to ground the alternation stayed under 5
 ps, and adding the missing 1.6 fF between p4 and p0 did not stop it. It also grows without any
-coupling (4.9 ps at 8 ns with every capacitor to ground, 0.8 ps for the schematic core with 15 fF
-to ground on every node): the core is near this edge where its gain is highest, at slow_cold and
+coupling (2.6 ps at 8 ns with every capacitor of the nodes moved to ground, 0.8 ps for the
+schematic core with 15 fF to ground on every node): the core is near this edge where its gain is highest, at slow_cold and
 low control, and more node capacitance pushes it over.
 
 A vss shield between every two buses and the half-stages in the order 0, 2, 4, 1, 3, so that no
-ring neighbours sat side by side, cut the growth to 4.7 ps at 8 ns but cost 1.6 fF of effective
-load and 0.4 GHz at slow. The load trim to 4.8 squares (next entry) lowers the gain by 20% at
+ring neighbours sat side by side, cut the growth to 7.1 ps at 8 ns but cost 2.6 fF of effective
+load and 0.3 GHz at slow. The load trim to 4.8 squares (next entry) lowers the gain by 20% at
 every point, and with it the plain field is steady at 0.2 V (0.1 ps) at slow_cold, so the plain
 field was kept for its lower load. At slow_cold and 0.3 V the alternation still grows, from 0.2 to
 2.1 ps over the last 6 ns of the run, and the outputs' spacing is not steady there; the point
@@ -497,9 +497,11 @@ Extraction loss at the slow corner
 ----------------------------------
 
 With the wiring above, 6 squares of load gave 7.95 GHz at slow and 0.9 V, and 5.8 squares 8.04
-GHz, with 8.0 GHz at tt barely reached (7.96 GHz with 5.1 squares and the shielded field), which
-also left the mismatch bench's search for 8 GHz at the top of the range at tt, where the spread
-reached 2.03 and 2.39 ps on two pairs. The load is now 4.8 squares, which raises the top of the
+GHz, with 8.0 GHz at tt missed (7.96 GHz with 5.1 squares and the shielded field). That also left
+the mismatch bench's search for 8 GHz at the top of the range at tt, where the spread reached
+2.00, 2.01 and 2.29 ps on three pairs (the whole run with 5.1 squares), and 2.03 and 2.39 ps on
+two pairs with 4.8 squares in the shielded field (``signoff sim signoff/fro.toml mismatch
+--corner tt``). The load is now 4.8 squares, which raises the top of the
 range by about a third of the change at every corner. The trim lowers gmR by 20% at every point,
 further below the gain window's floor at slow, and start-up at slow and 0.2 V, met on the
 schematic at 1.88 ns, takes longer than the 3 ns run. On the schematic without wire, the same core
