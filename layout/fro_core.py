@@ -198,6 +198,14 @@ class Half(Drawing):
         self.ubox(GATPOLY, gate_x(region - 1) - 0.065, u_active_end + 0.23, gate_x(region) + 0.065, u_active_end + 0.53)
         self.poly_contact(x, u_active_end + 0.38)
 
+    def sources_to_rail(self, u_active_end, u_rail):
+        """Every source of a row, and its dummy pairs whole, strapped to the rail beyond it."""
+        for j in list(range(0, FINGERS + 1, 2)) + [1, FINGERS - 1]:
+            self.ubox(METAL1, region_x(j) - 0.08, u_active_end - 0.1, region_x(j) + 0.08, u_rail + 0.05)
+        for region in (1, FINGERS - 1):
+            self.dummy_gates(region, u_active_end)
+            self.ubox(METAL1, region_x(region) - 0.15, u_active_end + 0.38, region_x(region) + 0.15, u_rail + 0.05)
+
 
 def draw_half(top, cells, side, stages):
     h = Half(top, side)
@@ -218,21 +226,9 @@ def draw_half(top, cells, side, stages):
     h.ubox(METAL1, X_LEFT, U_VDD[0], X_LEFT + 0.4, U_VDD_TOP[1])
     h.ubox(NWELL, -0.31, U_PMOS - 0.31, X_NTAP + 1.24, U_PMOS + 1.31)
 
-    # NMOS sources to vss, dummy pairs shorted
-    n_end = U_NMOS + NMOS_FINGER
-    for j in list(range(0, FINGERS + 1, 2)) + [1, FINGERS - 1]:
-        h.ubox(METAL1, region_x(j) - 0.08, n_end - 0.1, region_x(j) + 0.08, U_VSS[0] + 0.05)
-    for region in (1, FINGERS - 1):
-        h.dummy_gates(region, n_end)
-        h.ubox(METAL1, region_x(region) - 0.15, n_end + 0.38, region_x(region) + 0.15, U_VSS[0] + 0.05)
-
-    # PMOS sources to vdd, dummy pairs shorted
-    p_end = U_PMOS + PMOS_FINGER
-    for j in list(range(0, FINGERS + 1, 2)) + [1, FINGERS - 1]:
-        h.ubox(METAL1, region_x(j) - 0.08, p_end - 0.1, region_x(j) + 0.08, U_VDD[0] + 0.05)
-    for region in (1, FINGERS - 1):
-        h.dummy_gates(region, p_end)
-        h.ubox(METAL1, region_x(region) - 0.15, p_end + 0.38, region_x(region) + 0.15, U_VDD[0] + 0.05)
+    # sources to their rails, dummy pairs shorted
+    h.sources_to_rail(U_NMOS + NMOS_FINGER, U_VSS[0])
+    h.sources_to_rail(U_PMOS + PMOS_FINGER, U_VDD[0])
 
     # PMOS gates: one bar on the field side to vtune
     first, last = 2, FINGERS - 3
