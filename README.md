@@ -59,6 +59,12 @@ tools below are present.
 | `make run` | draws the core, then runs every bench of the whole circuit at the typical corner (start-up, tuning, 8 GHz power, buffer loops, tuning bias, input load), prints every figure, then fails naming any bench that missed a row |
 | `make check` | the tests: draws the core and measures two kit rules on it, runs the measurement and rule-script tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
 
+`signoff sim`, which `make run` calls, judges every row of a bench at the corner it is asked for,
+even a row whose corners leave that corner out. At tt it therefore reports the slow-only budget
+row f_slow_loaded as missed (8.43 against 9.0 GHz), and `make run` ends non-zero although every
+row that applies at tt is met; the whole run in `make check` judges each row at its own corners
+(see `signoff/pending`).
+
 Other targets: `make layout` (writes `build/gds/fro_core.gds` from the kit's PCells),
 `make rules` (LU.b and the wide-line spacing rules measured on it by `layout/rules.py`),
 `make tables` (device tables), `make size` (predicted operating points), `make ring`
