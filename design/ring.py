@@ -64,12 +64,20 @@ echo "row $level $gm $gds $&f $&swing $irep $vtune $margin"
 """
 
 
+def stage_load():
+    """The stage's load resistors as ip/fro_stage.sp has them, from node a to ground."""
+    lines = [line.split() for line in (ROOT / "ip" / "fro_stage.sp").read_text().splitlines()
+             if line.startswith("xload")]
+    if not lines or any(fields[1:4] != ["vdd", "out", "vss"] for fields in lines):
+        raise RuntimeError("ip/fro_stage.sp: no load resistors from vdd to out")
+    return "\n".join(" ".join([fields[0], "a", "0", "0", *fields[4:]]) for fields in lines)
+
+
 def load_conductance(corner, workdir, level):
-    # the load's conductance at the node level, from the same two bars as the stage
+    # the load's conductance at the node level
     deck = header(corner) + f"""
 va a 0 {CORNERS[corner]['vdd'] - level}
-xr0 a 0 0 rppd w=0.5u l=4.8u
-xr1 a 0 0 rppd w=0.5u l=4.8u
+{stage_load()}
 .control
 set num_threads=1
 op
