@@ -12,17 +12,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Polygon  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+from layers import ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, SALBLOCK  # noqa: E402
 
 # drawn from the bottom up
 LAYERS = [
-    ((31, 0), "NWell", "#d8e8d0"),
-    ((1, 0), "Activ", "#7cc47c"),
-    ((28, 0), "SalBlock", "#e8d0e8"),
-    ((5, 0), "GatPoly", "#d04040"),
-    ((8, 0), "Metal1", "#4060d0"),
-    ((10, 0), "Metal2", "#c0a020"),
-    ((30, 0), "Metal3", "#20a0a0"),
-    ((50, 0), "Metal4", "#a040c0"),
+    (NWELL, "NWell", "#d8e8d0"),
+    (ACTIV, "Activ", "#7cc47c"),
+    (SALBLOCK, "SalBlock", "#e8d0e8"),
+    (GATPOLY, "GatPoly", "#d04040"),
+    (METAL1, "Metal1", "#4060d0"),
+    (METAL2, "Metal2", "#c0a020"),
+    (METAL3, "Metal3", "#20a0a0"),
+    (METAL4, "Metal4", "#a040c0"),
 ]
 
 

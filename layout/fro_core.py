@@ -15,28 +15,12 @@ import sys
 
 import gdstk
 
+from layers import (CONT, EXTBLOCK, GATPOLY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2,
+                    METAL3, METAL3_LABEL, METAL3_PIN, METAL4, NWELL, PSD, SALBLOCK, VIA1, VIA2, VIA3)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 
-# GDS layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-SALBLOCK = (28, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL3_PIN = (30, 2)
-METAL3_LABEL = (30, 25)
-NWELL = (31, 0)
-EXTBLOCK = (111, 0)
 
 # array
 STAGES = 5

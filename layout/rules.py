@@ -10,20 +10,17 @@ from collections import defaultdict
 import gdstk
 import numpy as np
 
-# GDS layer/datatype from the kit's layer map, drawing shapes only
-ACTIV = (1, 0)
-PSD = (14, 0)
-NSD_BLOCK = (7, 21)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-IND = (27, 0)
+from layers import (ACTIV, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NSD_BLOCK, NWELL, PSD,
+                    PWELL_BLOCK, TOPMETAL2)
+
+# drawing shapes only
 METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
+    "Metal1": METAL1,
+    "Metal2": METAL2,
+    "Metal3": METAL3,
+    "Metal4": METAL4,
+    "Metal5": METAL5,
+    "TopMetal2": TOPMETAL2,
 }
 
 LU_B_UM = 20.0

@@ -12,15 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-IND = (27, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL3 = (30, 0)
-TOPMETAL2 = (134, 0)
+sys.path.insert(0, str(ROOT / "layout"))
+from layers import ACTIV, IND, METAL1, METAL1_PIN, METAL3, NWELL, PSD, PWELL_BLOCK, TOPMETAL2  # noqa: E402
 
 
 # builders
