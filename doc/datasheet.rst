@@ -231,6 +231,14 @@ steady spacing (``doc/failures.rst``, period doubling). At tt and 0.9 V start-up
 (1.94 ns): the drawn core runs at 8.43 GHz there, where the buffer follows, against 9.31 GHz on the
 schematic before the core was drawn.
 
+The tt column is typical devices at 1.2 V and 27 C alone. The outputs give no clock with typical
+devices at 1.08 V above about 0.6 V control (6.73 GHz at p0, against a top of 8.90 GHz), or with
+slow devices at 1.2 V at the top of the range (0.9 V, 7.77 GHz). A self-biased sg13_lv inverter
+loaded by its own copy has a unity-gain frequency of 7.0 GHz with typical devices at 1.08 V and
+8.25 GHz with slow devices at 1.2 V and 85 C, against 11.0 GHz at tt, so the buffer cannot follow
+there, as at the slow corners (crossings below, and ``doc/failures.rst``, outputs lose the clock
+at low supply).
+
 The frequency lost to the drawn core's wiring at slow and 0.9 V is 18.6%: the same netlist without
 wire reaches 10.55 GHz (``signoff sim signoff/fro.toml tune --corner slow --schematic``, 2026-12-25)
 against 8.58 GHz extracted. The plan's budget was 10%. The load was trimmed from 6 to 4.8 squares
@@ -437,40 +445,84 @@ extraction at slow and 0.9 V is given under the results. The layout's history is
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow
-beyond the four corners, with ``make crossings`` (``signoff run crossings/fro_crossings.toml``,
-outside CI, on 2026-12-25, with the drawn core extracted). slow_cold is itself the slow and cold
-crossing.
+Each block's shortest bench and the tuning bench were run once at the crossings that the
+specification's ranges allow beyond the four corners, with ``make crossings`` (``signoff run
+crossings/fro_crossings.toml``, outside CI, on 2026-12-26, with the drawn core extracted).
+slow_cold is itself the slow and cold crossing. Crossings with resistors and capacitors not named
+take them typical.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - frequency at 0.2 / 0.9 V (GHz)
+     - duty and spacing met up to
      - start-up at 0.2 / 0.9 V (ns)
      - 144-degree growth
      - buffer loop phase margin (deg)
      - smallest rise of the replica current between control points (%)
-   * - fast_hot_low: ff devices, 1.08 V, 85 C, bcs resistors and capacitors
-     - 1.02 / 3
+   * - typical_low: tt devices, 1.08 V, 27 C
+     - 4.14 / 8.90
+     - 0.6 V (6.73 GHz); outputs at vdd from 0.7 V up
+     - 1.46 / not locked within the 3 ns run
+     - 0.16 to 0.25
+     - 85.4
+     - 4.6
+   * - typical_cold: tt devices, 1.2 V, -20 C
+     - 4.27 / 8.38
+     - 0.9 V
+     - 0.92 / not locked within the 3 ns run
+     - 0.20 to 0.22
+     - 82.3
+     - 9.5
+   * - slow_nominal: ss devices, 1.2 V, 85 C, wcs
+     - 3.94 / 7.77
+     - 0.8 V (7.21 GHz); 77 to 99% duty at 0.9 V
+     - 1.53 / not locked within the 3 ns run
+     - 0.19 to 0.24
+     - 84.5
+     - 13.8
+   * - slow_high: ss devices, 1.32 V, 85 C, wcs
+     - 4.18 / 7.35
+     - 0.9 V
+     - 1.19 / 1.69
+     - 0.17 to 0.21
+     - 82.4
+     - 20.9
+   * - fast_hot_low: ff devices, 1.08 V, 85 C, bcs
+     - 5.08 / 9.51
+     - 0.9 V (45.7% at 0.9 V, where the outputs reach 0.05 and 0.94 V)
+     - 1.02 / not locked within the 3 ns run
      - 0.16 to 0.20
      - 86.6
      - 5.7
-   * - slow_bcs: ss devices, 1.08 V, 85 C, bcs resistors and capacitors
-     - 3 / 3
+   * - slow_bcs: ss devices, 1.08 V, 85 C, bcs
+     - 4.43 / 9.43
+     - nowhere; outputs at vdd at every point
+     - not locked within the 3 ns run at either point
      - 0.16 to 0.17
      - 92.9
      - 3.7
-   * - fast_wcs: ff devices, 1.32 V, -20 C, wcs resistors and capacitors
+   * - fast_wcs: ff devices, 1.32 V, -20 C, wcs
+     - 4.59 / 8.54
+     - 0.9 V
      - 0.61 / 0.29
      - 0.23 to 0.25
      - 79.5
      - 17.9
 
-The core starts in the wanted mode at every crossing, the buffer's loops keep their margin, and
-the tuning bias stays monotonic. Start-up misses 2 ns at the top of the range with fast devices at
-1.08 V and hot, where the buffer cannot follow the core's common step, and at both ends with slow
-devices, the slow-corner limit; it is met with fast devices and slow passives. These misses stand
-in the pending list as rows of the crossing configuration.
+The core starts in the wanted mode at every crossing, tunes monotonically, stays below 6 GHz at
+0.2 V control, the buffer's loops keep their margin, and the tuning bias stays monotonic. The
+misses are those of the buffer at the top of the range and the top of the range at high supply.
+With typical devices at 1.08 V and with slow devices at 1.2 V the outputs lose the clock at the top
+of the range, and with slow devices and bcs passives they never toggle, the slow-corner limit.
+Start-up at 0.9 V is not locked within the 3 ns run wherever the buffer cannot follow the core's
+common step at the top of the range, which also happens with typical devices at -20 C and fast
+devices at 1.08 V. With slow devices the top of the range is under 8 GHz at 1.2 V (7.77 GHz) and
+1.32 V (7.35 GHz), because it falls as the supply rises. These misses stand
+in the pending list as rows of the crossing configuration, and the attempts to mend them are in
+``doc/failures.rst`` (outputs lose the clock at low supply; top of the range falls as the supply
+rises).
 
 Planted faults
 --------------
@@ -529,6 +581,8 @@ Open items
 Every unmet row is listed, with its best figure and its reason, in ``signoff/pending``, which CI
 prints: start-up, duty and spacing at the slow corners (and the spacing at slow_cold and 0.3 V),
 the mismatch spread of one pair, the model's match at slow_cold and the gain window at the slow
-corners, the plan's input-load and extraction budgets, and start-up at the crossings. The stretch
+corners, the plan's input-load and extraction budgets, and at the crossings start-up, the outputs'
+duty and spacing at the top of the range with typical devices at 1.08 V and slow devices at 1.2 V,
+and the top of the range with slow devices at 1.2 and 1.32 V. The stretch
 rows are printed and gate nothing: 8.58 GHz at slow against 10 GHz, and -56.8 dBc/Hz against -75
 dBc/Hz.

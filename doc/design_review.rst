@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand against the PDK's model files and reported only faults they could show. A
 second reading of the plan added case S1. After the first build the circuit itself was read as a
 designer would, and two further reviewers and two feasibility runs went through the revised
-buffer. That round added cases R10 to R27. The table gives each failing case, its severity, the
+buffer. That round added cases R10 to R27, and runs at further crossings of supply, temperature
+and process added R28. The table gives each failing case, its severity, the
 fix taken into the plan (or the reason for none), the test or run that covers it, and its status
 in the runs named in the datasheet.
 
@@ -324,3 +325,10 @@ in the runs named in the datasheet.
        unity-gain frequency at its trip point at 2.37 GHz at slow and 1.34 GHz at slow_cold, with
        on-current slew limits of 6.7 GHz and up, so no stage-by-stage estimate promises more than
        the 5.5 GHz bound and no further buffer was drawn for the slow corners.
+   * - R28
+     - Typical devices at 1.08 V: outputs stop above 0.6 V control (6.7 of 8.9 GHz); slow
+       devices at 1.2 V: at 0.9 V.
+     - serious
+     - None kept; inverter gain ends near 7 GHz.
+     - ``make crossings``
+     - Open (pending).

@@ -585,3 +585,60 @@ mirror (xxa, xxb) and the fold mirror (xpa) that feed it. A replica of N fingers
 current lowers the vtune noise by about N in power. A low-pass filter on vtune cannot reach 1 MHz,
 because the tuning path must settle to 1% within 50 ns, which keeps its corner above about 15 MHz.
 The replica was not changed, since the row is a stretch row.
+
+Outputs lose the clock at low supply with typical devices
+---------------------------------------------------------
+
+The self-biased inverters of the buffer lose speed as the supply falls, while the core's top of
+the range rises (next entry). With typical devices at 1.08 V and 27 C the outputs follow the core
+up to 0.6 V control (6.73 GHz at p0) and sit at vdd from 0.7 V (7.81 GHz) up, where the top of the
+range is 8.90 GHz. With slow devices at 1.2 V they follow up to 0.8 V control and lose the clock at
+0.9 V (7.77 GHz at 85 C, duty 77 to 99%). These are the crossings typical_low and slow_nominal of
+``make crossings``; slow devices at 1.2 V and -20 C (bench ``tune --corner slow_cold --at
+vdd=1.2`` in a scratch copy) read 80 to 94% at 0.9 V in the same way. In steady state the outputs
+follow at every control point with typical devices at 1.2 V and -20 C, but there start-up at 0.9
+V is not locked within the 3 ns run (8.38 GHz), as with fast devices at 1.08 V and 85 C.
+
+AC runs of a self-biased sg13_lv inverter loaded by copies of itself (scratch decks, not kept)
+show the limit. Its unity-gain frequency at the trip point is 7.0 GHz at a fanout of 1, 6.2 GHz at
+1.25, 5.6 GHz at 1.5 and 4.7 GHz at 2, with typical devices at 1.08 V. It is 11.0 GHz at 1.2 V,
+8.25 GHz with slow devices at 1.2 V and 85 C, and 5.8 GHz at -20 C. The P/N ratio (1.0 to 1.75)
+and the finger count barely move it. At 7.4 to 7.8 GHz every node of the chain from the slicer to
+the predriver settles near 0.5 to 0.6 V p-p, and the driver stops 0.3 to 0.5 V short of a rail.
+
+Three buffers were built and run, with the core and fro_tune as they are (``signoff sim
+signoff/fro.toml tune``, ``startup``, ``power``, ``inload``, ``bufloop`` and ``mismatch`` at the
+corners named, in scratch copies of the project). About 150 further candidates were screened with
+one buffer driven by the recorded p0 waveform from the core's operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - typical devices, 1.08 V
+     - slow devices, 1.2 V, 0.9 V control
+     - what it breaks
+   * - the second segment lighter: a 75 fF second coupling, the restoring stage at 2.7/4.7 um
+       (fanout 1.3 from gain2), predriver 4/7 um and driver 6.3/10.3 um
+     - follows to 0.6 V control, as now
+     - 85 C: rails and 45.4 to 48.8% duty, spacing 65.1 to 79.3 deg; -20 C: low level 0.32 V,
+       58 to 66%
+     - duty at slow_cold at 0.2 and 0.3 V (55.1 to 57.6%); mismatch 2.48 ps on one pair; start-up
+       at tt and 0.2 V from 0.92 to 1.13 ns
+   * - every stage at one P/N ratio (1.5, 1.3 or 1.15) with that lighter second segment
+     - follows to 0.6 V control, as now
+     - 85 C: duty 38%, high level 0.94 V
+     - duty at slow_cold at 0.2 and 0.3 V
+   * - twelve stages at fanout 1.2 in four AC-coupled segments, at 2 to 3 times the power
+     - screen stops following at 6.7 to 7.0 GHz
+     - screen stops at 7.4 to 7.8 GHz at 85 C
+     - power
+
+Every candidate, including the high-power chains, stopped following at 7.0 to 7.2 GHz at these
+conditions. A lighter second segment helps slow devices at 1.2 V but moves the duty at slow_cold
+out of its limits, because the present 13 um restoring stage is what holds it at 54 to 55%. A
+flatter top of the range (next entry) brings the top with typical devices at 1.08 V only to 8.74
+to 8.85 GHz, still about 1.5 GHz above where the buffer follows. Meeting the outputs' rows there
+needs a stage with more gain than an sg13_lv inverter at 8 GHz, such as a resistor-loaded or CML
+front end, which is a change of the specified buffer. The present buffer stays, and the rows stand
+in the pending list with these figures.

@@ -49,7 +49,23 @@ impulse-sensitivity function, since ngspice has no periodic noise analysis; the 
 printed and gate nothing. At slow and slow_cold the buffer outputs toggle
 only up to 0.4 V control; above it they sit at one rail, the slow-corner limit of sg13_lv at 1.08 V
 recorded in `doc/failures.rst`. The open rows and their reasons are in `signoff/pending`, so this
-is not a sign-off. The same run plants a ring-wiring fault (a forward tap from the wrong node) in a
+is not a sign-off.
+
+The tt column is typical devices at 1.2 V and 27 C alone. At the crossings of supply, temperature
+and process that `make crossings` runs beyond the four corners, the block misses more:
+
+- With typical devices at 1.08 V the outputs give no clock above about 0.6 V control (6.7 GHz at
+  p0, where the top of the range is 8.9 GHz), and with slow devices at 1.2 V none at the top of
+  the range (0.9 V, 7.8 GHz). The gain of an sg13_lv inverter falls below one near 7 GHz at
+  1.08 V with typical devices, so the buffer cannot follow there.
+- Start-up at 0.9 V control is not locked within the 3 ns run with typical devices at 1.2 V and
+  -20 C, and with fast devices at 1.08 V and 85 C.
+- With slow devices the top of the range is 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V, below
+  8 GHz. The replica holds the tuning devices' gate-source voltage while their source-drain voltage
+  grows with the supply, so the top of the range falls as the supply rises.
+
+Three buffers and three tuning biases tried against these are recorded in `doc/failures.rst`.
+None is kept, and the rows stand in `signoff/pending`. The same run plants a ring-wiring fault (a forward tap from the wrong node) in a
 copy of the project and catches it with main_tt. The second circuit fault, half of every direct
 device wired to the forward node, moves the model's gmR out of the gain window at tt (0.647 to
 0.750), but the run judges a fault only against a row that passes without it, and gain_window
