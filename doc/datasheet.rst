@@ -106,8 +106,12 @@ How it tunes
 ------------
 
 The tuning devices copy the gate-source voltage of a diode-connected replica of one tuning finger
-in fro_tune, with their sources at vdd, so their conductance follows the replica current and not
-the supply. The replica is fed through a low-compliance NMOS mirror, which lets vtune fall to
+in fro_tune, with their sources at vdd, so their gate drive follows the replica current and not
+the supply. Their source-drain voltage does grow with the supply, because the ring's node level
+rises less than vdd, so at a high supply they sit nearer saturation and conduct less. The top of
+the range therefore falls as the supply rises: with slow devices and wcs passives it is 8.58 GHz
+at 1.08 V, 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V (85 C, crossings below), under the 8 GHz of
+tune_high at the two higher supplies. The replica is fed through a low-compliance NMOS mirror, which lets vtune fall to
 about 0.1 V and keeps the tuning devices in triode at the top of the range. The replica current
 sets the frequency. At 100 uA the ring alone, with 20.5 fF on every node for the drawn core's
 wiring and a buffer input, runs at 7.72 GHz at tt, 7.79 GHz at slow, 7.67 GHz at slow_cold and
@@ -351,7 +355,8 @@ ohm at 1.08 V, 419 ohm at 1.2 V and 27 C, and 453 to 462 ohm at 1.32 V (block fi
 runs). At 1.32 V and 85 C the model reads 7.98 GHz at 0.9 V. The transistor circuit there
 reads 4.89 to 8.23 GHz with the spacing at 70.70 to 73.17 degrees and the duty at 49.6 to 49.8%
 (extracted core, ``signoff sim signoff/fro.toml tune --corner tt --at vdd=1.32 --at temp=85``,
-2026-12-26), so 8 GHz holds there with 3% to spare.
+2026-12-26), so 8 GHz holds there for typical devices with 3% to spare. With slow devices at
+1.32 V and 85 C the top is 7.35 GHz (crossings below).
 
 .. image:: model_startup.png
 
@@ -519,7 +524,7 @@ of the range, and with slow devices and bcs passives they never toggle, the slow
 Start-up at 0.9 V is not locked within the 3 ns run wherever the buffer cannot follow the core's
 common step at the top of the range, which also happens with typical devices at -20 C and fast
 devices at 1.08 V. With slow devices the top of the range is under 8 GHz at 1.2 V (7.77 GHz) and
-1.32 V (7.35 GHz), because it falls as the supply rises. These misses stand
+1.32 V (7.35 GHz), because it falls as the supply rises (how it tunes, above). These misses stand
 in the pending list as rows of the crossing configuration, and the attempts to mend them are in
 ``doc/failures.rst`` (outputs lose the clock at low supply; top of the range falls as the supply
 rises).

@@ -642,3 +642,69 @@ to 8.85 GHz, still about 1.5 GHz above where the buffer follows. Meeting the out
 needs a stage with more gain than an sg13_lv inverter at 8 GHz, such as a resistor-loaded or CML
 front end, which is a change of the specified buffer. The present buffer stays, and the rows stand
 in the pending list with these figures.
+
+Top of the range falls as the supply rises
+------------------------------------------
+
+The replica in fro_tune takes a fixed copy of iref at 0.9 V control, so the tuning devices keep
+their gate-source voltage at every supply. The ring's node level does not follow the supply one
+for one, so their source-drain voltage grows with vdd, they move toward saturation, and they
+conduct less. With slow devices and wcs passives the top of the range is 8.58 GHz at 1.08 V and
+85 C, 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V (the slow corner of the whole run, and the
+crossings slow_nominal and slow_high of ``make crossings``). The pair's reference at vdd/2 adds to the fall, since at 1.32 V it leaves about 10% of
+the tail on the reference side at 0.9 V.
+
+Runs of the whole circuit with an ideal current into the replica (scratch decks, not kept) give the
+current that each corner needs for 8.1 GHz: 93 to 96 uA with slow devices at 1.08 V, 110 to 114
+uA at 1.2 V and 120 to 123 uA at 1.32 V. With typical devices at 1.2 V, start-up at 0.9 V meets
+2 ns only up to about 109 uA (1.94 ns at 108.7 uA and 2.04 ns at 110.7 uA, bench ``startup`` at
+tt), because the buffers barely lock at the top of the range there (entries on the buffer above). So the
+bias would have to give slow devices at 1.32 V 13% more current than typical devices at 1.2 V.
+Every supply-dependent current that the cell can make from its own devices comes out smaller with
+slow devices, because it compares vdd with a V_GS or an IR drop that rises there, or converts
+through a resistor that is higher at wcs.
+
+Three changes to fro_tune were tried in scratch copies of the project. The first went through
+bench ``tune`` at the four corners and at slow and slow_cold with ``--at vdd=1.2,1.32``, and
+through benches ``startup``, ``tunebias``, ``power`` and ``model``; the others as their rows say.
+Frequencies are at p0 and 0.9 V control, in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fro_tune
+     - ss, 1.32 V, 85 / -20 C
+     - ss, 1.2 V, 85 / -20 C
+     - tt, 1.2 V
+     - other
+   * - present (reference at vdd/2, tails 2.2 um)
+     - 7.35 / 7.48
+     - 7.77 / 7.74
+     - 8.43
+     - start-up at tt and 0.9 V 1.94 ns
+   * - reference at 0.4 vdd, 10 uA of iref taken through rhigh, tails 2.46 um
+     - 7.61 / 7.66
+     - 7.88 / 7.83
+     - 8.45
+     - model_match 10.64% at slow and 13.54% at slow_cold (9.16 and 11.27% now), since mid control
+       now runs nearer the top of the range
+   * - the pair's reference at 0.42 vdd with the rhigh path above, and a current (vdd - V_GS) / R
+       from an rppd at vdd into the reference mirror, tails 1.0 um
+     - 7.76 / 7.80
+     - 7.75 / 7.60
+     - 8.73
+     - 10.31 GHz at fast, 8.00 GHz at slow_cold; bias power 0.57 mW (DC runs of fro_tune mapped
+       to frequency, two points confirmed by transient runs)
+   * - the reference at 0.4 vdd and the rhigh path, with tails of 2.96 um
+     - 8.15 / 8.23
+     - 8.62 / 8.62
+     - 9.12
+     - 9.84 GHz at fast; start-up at tt fails from 8.53 GHz on (2.04 ns); the ss points at 1.2 V
+       and fast from DC runs mapped to frequency, the rest from transient runs of the whole circuit
+
+The first change gains 0.1 to 0.26 GHz at the high supplies and breaks model_match at slow, the
+second lifts typical devices more than slow ones, and the third meets 8 GHz with slow devices at
+every supply but puts the top at tt where the buffers no longer lock within 2 ns. None is kept.
+The top of the range with slow devices at 1.2 and 1.32 V stands in the pending list at 7.77 and
+7.35 GHz. A faster start-up of the buffers at the top of the range at tt would free the third
+change, if it also followed the higher top at low supply (previous entry).
