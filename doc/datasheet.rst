@@ -100,24 +100,27 @@ Blocks
        over the corners (bench ``inload``)
    * - fro_top
      - vctrl iref out0 out1 out2 out3 out4 vdd vss
-     - the above; out[j] is the buffer of p[-j mod 5]
+     - the above; out[j] is the buffer of p[-j mod 5]. Each buffer input joins its core node
+       directly, so every figure holds with the buffer input placed on its node's bus and no wire
+       between them beyond the 0.5 fF inside the buffer. Wire there loads the ring and lowers the
+       top of the range, which has 5% to spare over 8 GHz at tt
 
 How it tunes
 ------------
 
 The tuning devices copy the gate-source voltage of a diode-connected replica of one tuning finger
-in fro_tune, with their sources at vdd, so their gate drive follows the replica current and not
-the supply. Their source-drain voltage does grow with the supply, because the ring's node level
-rises less than vdd, so at a high supply they sit nearer saturation and conduct less. The top of
-the range therefore falls as the supply rises: with slow devices and wcs passives it is 8.58 GHz
-at 1.08 V, 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V (85 C, crossings below), under the 8 GHz of
-tune_high at the two higher supplies. The replica is fed through a low-compliance NMOS mirror, which lets vtune fall to
-about 0.1 V and keeps the tuning devices in triode at the top of the range. The replica current
-sets the frequency. At 100 uA the ring alone, with 20.5 fF on every node for the drawn core's
-wiring and a buffer input, runs at 7.72 GHz at tt, 7.79 GHz at slow, 7.67 GHz at slow_cold and
-8.69 GHz at fast, with gmR of 1.42, 0.93, 1.02 and 1.79 (``design/ring.py --current 100u --load
-20.5f``). This is an estimate on the netlist with a plain load to ground; the tuning bench on the
-drawn core reads 8.43 to 9.26 GHz at 0.9 V (results below).
+in fro_tune, with their sources at vdd, so their gate drive follows the replica current and not the
+supply. Their source-drain voltage does grow with the supply, because the ring's node level rises
+less than vdd, so at a high supply they sit nearer saturation and conduct less. The top of the
+range therefore falls as the supply rises: with slow devices and wcs passives it is 8.58 GHz at
+1.08 V, 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V (85 C, crossings below), under the 8 GHz of
+tune_high at the two higher supplies. The replica is fed through a low-compliance NMOS mirror,
+which lets vtune fall to about 0.1 V and keeps the tuning devices in triode at the top of the
+range. The replica current sets the frequency. At 100 uA the ring alone, with 20.5 fF on every node
+for the drawn core's wiring and a buffer input, runs at 7.72 GHz at tt, 7.79 GHz at slow, 7.67 GHz
+at slow_cold and 8.69 GHz at fast, with gmR of 1.42, 0.93, 1.02 and 1.79 (``design/ring.py
+--current 100u --load 20.5f``). This is an estimate on the netlist with a plain load to ground; the
+tuning bench on the drawn core reads 8.43 to 9.26 GHz at 0.9 V (results below).
 
 Results
 -------
@@ -173,8 +176,8 @@ spacing at the buffer outputs.
    * - start-up at 0.2 / 0.9 V (ns, at most 2)
      - extracted core
      - 0.92 / 1.94
-     - 3 / 3
-     - 3 / 3
+     - not locked within the 3 ns run at either point
+     - not locked within the 3 ns run at either point
      - 0.55 / 0.37
    * - growth of the 144-degree mode (at most 1)
      - extracted core
@@ -306,9 +309,10 @@ slow and 11.3% high at slow_cold, where model_match misses (results above). Once
 its node level sits 0.06 to 0.19 V below the operating point at which the block figures are taken,
 and the tuning devices, nearest saturation at the slow corners, conduct less there. The record of
 this, with three attempts to move the figures to the running level, is in ``doc/failures.rst``
-(model reads high at the slow corners). gmR stays inside the window at tt and fast, and falls
-below 1.2 at both ends of the range at slow and at the top at slow_cold (gain window, same
-document).
+(model reads high at the slow corners). gmR stays inside the window at tt (1.2 V, 27 C) and fast,
+and falls below 1.2 at both ends of the range at slow and at the top at slow_cold (gain window,
+same document). With typical devices it also falls below 1.2 at 1.08 V, down to 0.962 at 85 C and
+0.9 V control (long records below).
 
 The describing-function swing is 6 to 33% above the ring's p-p swing at p0. The square law has no
 triode region, so where the swing is large (tt and fast) it overstates it most. The swing is a
@@ -344,7 +348,8 @@ model with the ring at 0.55 V:
      - 6.029 / 6.034 (-0.1%)
 
 Model / ring at 0.55 V in GHz, tt devices. gmR spans 0.962 (1.08 V, 85 C, 0.9 V control) to 1.574
-(1.32 V, -20 C, 0.7 V) over these points.
+(1.32 V, -20 C, 0.7 V) over these points, and lies below the gain window's 1.2 floor at 1.08 V at
+every temperature and at 1.2 V and 85 C (at 0.2, 0.3 and 0.9 V control).
 
 .. image:: model_tuning.png
 

@@ -6,7 +6,7 @@ cases through it by hand against the PDK's model files and reported only faults 
 second reading of the plan added case S1. After the first build the circuit itself was read as a
 designer would, and two further reviewers and two feasibility runs went through the revised
 buffer. That round added cases R10 to R27, and runs at further crossings of supply, temperature
-and process added R28 and R29. The table gives each failing case, its severity, the
+and process added R28 to R30. The table gives each failing case, its severity, the
 fix taken into the plan (or the reason for none), the test or run that covers it, and its status
 in the runs named in the datasheet.
 
@@ -338,3 +338,10 @@ in the runs named in the datasheet.
      - None kept; a higher top breaks start-up at tt.
      - ``make crossings`` (tune_high)
      - Open (pending).
+   * - R30
+     - Wire between a core node's bus and its buffer input is not simulated; a few fF takes the
+       5% margin over 8 GHz at tt.
+     - moderate
+     - Buffer inputs placed on the node buses.
+     - Datasheet, fro_top row.
+     - Stated.

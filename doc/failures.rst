@@ -372,9 +372,11 @@ fix; after it, ``make ring`` gives gmR of 1.04 to 1.50 at slow, 1.13 to 1.66 at 
 
 On the drawn core, with its load trimmed to 4.8 squares (extraction loss, below), bench ``model``
 reads gmR of 0.892 to 1.220 at slow, 0.967 to 1.361 at slow_cold, 1.255 to 1.411 at tt and 1.377
-to 1.554 at fast over the eight control points. The window is met at tt and fast. It is missed at slow at
-0.2 and 0.3 V and from 0.6 V up, and at slow_cold from 0.7 V up. These figures come from the node's admittance at the operating point, with the gds of
-both devices and the buffer's input in R_eff, so they run a little lower than ``design/ring.py``.
+to 1.554 at fast over the eight control points. The window is met at the tt corner (1.2 V, 27 C)
+and at fast. It is missed at slow at 0.2 and 0.3 V and from 0.6 V up, at slow_cold from 0.7 V up,
+and with typical devices at 1.08 V (down to 0.962 at 85 C and 0.9 V, ``make records``). These
+figures come from the node's admittance at the operating point, with the gds of both devices and
+the buffer's input in R_eff, so they run a little lower than ``design/ring.py``.
 
 Buffer input load against the frequency at slow
 -----------------------------------------------

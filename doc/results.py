@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -44,6 +45,23 @@ def worst(row, values):
     return max(values)
 
 
+def lock_run_ns(config):
+    # the start-up bench's run length; t_lock_ns reads exactly this when the outputs never lock
+    for bench in config.get("bench", []):
+        if bench["name"] == "startup":
+            found = re.search(r"--t-end\s+(\S+)", bench.get("post", ""))
+            if not found:
+                raise SystemExit("startup bench: no --t-end in its post command")
+            return float(found.group(1)) * 1e9
+    raise SystemExit("no startup bench in the configuration")
+
+
+def cell(row, value, run_ns):
+    if row["figure"] == "startup.t_lock_ns" and abs(value - run_ns) < 1e-9:
+        return f"not locked within the {run_ns:g} ns run"
+    return f"{value:.4g}"
+
+
 def statuses(table):
     # table.md: | Row (about) | Limit | Worst | Unit | Where | Least | Greatest | Status |
     found = {}
@@ -65,8 +83,10 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc/results.rst")
     args = parser.parse_args()
 
+    config = tomllib.loads(args.config.read_text())
     rows = tomllib.loads(args.limits.read_text())["spec"]
-    rows += tomllib.loads(args.config.read_text()).get("spec", [])
+    rows += config.get("spec", [])
+    run_ns = lock_run_ns(config)
     values = defaultdict(list)
     with (args.spec / "values.csv").open() as handle:
         for record in csv.DictReader(handle):
@@ -93,7 +113,7 @@ def main():
                   f"     - {VIEWS[row['figure'].split('.')[0]]}"]
         for corner in CORNERS:
             found = values.get((row["name"], corner))
-            lines.append(f"     - {worst(row, found):.4g}" if found else "     - ")
+            lines.append(f"     - {cell(row, worst(row, found), run_ns)}" if found else "     - ")
         lines.append(f"     - {status.get(row['about'], 'not run')}")
     lines += ["", f"Worst value at each corner over the control points, from {args.run}."
               " An empty cell is a corner that the row does not cover or a figure that was not"

@@ -27,7 +27,7 @@ out[j] buffers p[-j mod 5], so out[j+1] rises 72 degrees after out[j].
 
 | Figure (row) | Limit | tt | slow | slow_cold | fast | View |
 |---|---|---|---|---|---|---|
-| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | 3 / 3 (missed) | 3 / 3 (missed) | 0.55 / 0.37 | extracted core |
+| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | not locked within the 3 ns run at either point (missed) | not locked within the 3 ns run at either point (missed) | 0.55 / 0.37 | extracted core |
 | 144-degree growth (reverse_decays) | <= 1 | 0.18 | 0.24 | 0.15 | 0.23 | extracted core |
 | frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.43 / 8.43 | 3.73 / 8.58 | 3.46 / 8.69 | 5.35 / 9.26 | extracted core |
 | smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.077 | 0.120 | extracted core |
