@@ -49,7 +49,11 @@ impulse-sensitivity function, since ngspice has no periodic noise analysis; the 
 printed and gate nothing. At slow and slow_cold the buffer outputs toggle
 only up to 0.4 V control; above it they sit at one rail, the slow-corner limit of sg13_lv at 1.08 V
 recorded in `doc/failures.rst`. The open rows and their reasons are in `signoff/pending`, so this
-is not a sign-off.
+is not a sign-off. The same run plants a ring-wiring fault (a forward tap from the wrong node) in a
+copy of the project and catches it with main_tt. The second circuit fault, half of every direct
+device wired to the forward node, moves the model's gmR out of the gain window at tt (0.647 to
+0.750), but the run judges a fault only against a row that passes without it, and gain_window
+misses at the slow corners, so that fault stands in the pending list.
 
 The tt column is typical devices at 1.2 V and 27 C alone. At the crossings of supply, temperature
 and process that `make crossings` runs beyond the four corners, the block misses more:
@@ -65,11 +69,7 @@ and process that `make crossings` runs beyond the four corners, the block misses
   grows with the supply, so the top of the range falls as the supply rises.
 
 Three buffers and three tuning biases tried against these are recorded in `doc/failures.rst`.
-None is kept, and the rows stand in `signoff/pending`. The same run plants a ring-wiring fault (a forward tap from the wrong node) in a
-copy of the project and catches it with main_tt. The second circuit fault, half of every direct
-device wired to the forward node, moves the model's gmR out of the gain window at tt (0.647 to
-0.750), but the run judges a fault only against a row that passes without it, and gain_window
-misses at the slow corners, so that fault stands in the pending list.
+None is kept, and the rows stand in `signoff/pending`.
 
 The drawn core (`signoff run signoff/fro_core.toml`, SIGNOFF PASS) is DRC and LVS clean, its five
 node capacitances agree within 0.84% (budget 1%), and its planted layout fault is caught by LVS.
