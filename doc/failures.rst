@@ -608,10 +608,12 @@ show the limit. Its unity-gain frequency at the trip point is 7.0 GHz at a fanou
 and the finger count barely move it. At 7.4 to 7.8 GHz every node of the chain from the slicer to
 the predriver settles near 0.5 to 0.6 V p-p, and the driver stops 0.3 to 0.5 V short of a rail.
 
-Three buffers were built and run, with the core and fro_tune as they are (``signoff sim
-signoff/fro.toml tune``, ``startup``, ``power``, ``inload``, ``bufloop`` and ``mismatch`` at the
-corners named, in scratch copies of the project). About 150 further candidates were screened with
-one buffer driven by the recorded p0 waveform from the core's operating point.
+Three buffers were built, with the core and fro_tune as they are, in scratch copies of the
+project. The first two went through bench ``tune`` at tt, fast and tt at 1.08 V, and at slow and
+slow_cold at 1.08 and 1.2 V, and through benches ``startup``, ``power``, ``inload`` and
+``bufloop``; the first also through ``mismatch``. The third was run as whole-circuit transients at
+one control point. About 35 candidates in all were screened, in about 150 runs of one buffer
+driven by the recorded p0 waveform from the core's operating point.
 
 .. list-table::
    :header-rows: 1
@@ -627,17 +629,18 @@ one buffer driven by the recorded p0 waveform from the core's operating point.
        58 to 66%
      - duty at slow_cold at 0.2 and 0.3 V (55.1 to 57.6%); mismatch 2.48 ps on one pair; start-up
        at tt and 0.2 V from 0.92 to 1.13 ns
-   * - every stage at one P/N ratio (1.5, 1.3 or 1.15) with that lighter second segment
+   * - every stage at a P/N ratio of 1.3 with a lighter second segment (1.5 and 1.15 in the
+       screen only)
      - follows to 0.6 V control, as now
      - 85 C: duty 38%, high level 0.94 V
      - duty at slow_cold at 0.2 and 0.3 V
    * - twelve stages at fanout 1.2 in four AC-coupled segments, at 2 to 3 times the power
-     - screen stops following at 6.7 to 7.0 GHz
-     - screen stops at 7.4 to 7.8 GHz at 85 C
+     - stops following at 6.7 to 7.0 GHz
+     - stops at 7.4 to 7.8 GHz at 85 C
      - power
 
-Every candidate, including the high-power chains, stopped following at 7.0 to 7.2 GHz at these
-conditions. A lighter second segment helps slow devices at 1.2 V but moves the duty at slow_cold
+No candidate, the high-power chains included, followed above 7.2 GHz with typical devices at
+1.08 V. A lighter second segment helps slow devices at 1.2 V but moves the duty at slow_cold
 out of its limits, because the present 13 um restoring stage is what holds it at 54 to 55%. A
 flatter top of the range (next entry) brings the top with typical devices at 1.08 V only to 8.74
 to 8.85 GHz, still about 1.5 GHz above where the buffer follows. Meeting the outputs' rows there
