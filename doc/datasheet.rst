@@ -360,8 +360,8 @@ ohm at 1.08 V, 419 ohm at 1.2 V and 27 C, and 453 to 462 ohm at 1.32 V (block fi
 runs). At 1.32 V and 85 C the model reads 7.98 GHz at 0.9 V. The transistor circuit there
 reads 4.89 to 8.23 GHz with the spacing at 70.70 to 73.17 degrees and the duty at 49.6 to 49.8%
 (extracted core, ``signoff sim signoff/fro.toml tune --corner tt --at vdd=1.32 --at temp=85``,
-2026-12-26), so 8 GHz holds there for typical devices with 3% to spare. With slow devices at
-1.32 V and 85 C the top is 7.35 GHz (crossings below).
+2026-12-26), so 8 GHz holds there for typical devices with 3% to spare (slow devices, how it tunes
+above).
 
 .. image:: model_startup.png
 
@@ -521,18 +521,14 @@ take them typical.
      - 79.5
      - 17.9
 
-The core starts in the wanted mode at every crossing, tunes monotonically, stays below 6 GHz at
+The core starts in the wanted mode at every crossing, tunes monotonically and stays below 6 GHz at
 0.2 V control, the buffer's loops keep their margin, and the tuning bias stays monotonic. The
-misses are those of the buffer at the top of the range and the top of the range at high supply.
-With typical devices at 1.08 V and with slow devices at 1.2 V the outputs lose the clock at the top
-of the range, and with slow devices and bcs passives they never toggle, the slow-corner limit.
-Start-up at 0.9 V is not locked within the 3 ns run wherever the buffer cannot follow the core's
-common step at the top of the range, which also happens with typical devices at -20 C and fast
-devices at 1.08 V. With slow devices the top of the range is under 8 GHz at 1.2 V (7.77 GHz) and
-1.32 V (7.35 GHz), because it falls as the supply rises (how it tunes, above). These misses stand
-in the pending list as rows of the crossing configuration, and the attempts to mend them are in
-``doc/failures.rst`` (outputs lose the clock at low supply; top of the range falls as the supply
-rises).
+misses are the buffer's at the top of the range (results, above) and the top of the range at high
+supply with slow devices (how it tunes, above). Start-up at 0.9 V is not locked within the 3 ns run
+wherever the buffer cannot follow the core's common step at the top of the range, which includes
+typical devices at -20 C and fast devices at 1.08 V, and with slow devices and bcs passives the
+outputs never toggle, the slow-corner limit. These misses stand in the pending list as rows of the
+crossing configuration, and the attempts to mend them are in ``doc/failures.rst``.
 
 Planted faults
 --------------
@@ -593,6 +589,5 @@ prints: start-up, duty and spacing at the slow corners (and the spacing at slow_
 the mismatch spread of one pair, the model's match at slow_cold and the gain window at the slow
 corners, the plan's input-load and extraction budgets, and at the crossings start-up, the outputs'
 duty and spacing at the top of the range with typical devices at 1.08 V and slow devices at 1.2 V,
-and the top of the range with slow devices at 1.2 and 1.32 V. The stretch
-rows are printed and gate nothing: 8.58 GHz at slow against 10 GHz, and -56.8 dBc/Hz against -75
-dBc/Hz.
+and the top of the range with slow devices at 1.2 and 1.32 V. The stretch rows are printed and gate
+nothing: 8.58 GHz at slow against 10 GHz, and -56.8 dBc/Hz against -75 dBc/Hz.

@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand against the PDK's model files and reported only faults they could show. A
 second reading of the plan added case S1. After the first build the circuit itself was read as a
-designer would, and two further reviewers and two feasibility runs went through the revised
-buffer. That round added cases R10 to R27, and runs at further crossings of supply, temperature
-and process added R28 to R30. The table gives each failing case, its severity, the
-fix taken into the plan (or the reason for none), the test or run that covers it, and its status
-in the runs named in the datasheet.
+designer would, and two further reviewers and two feasibility runs went through the revised buffer.
+That round added cases R10 to R27, and runs at further crossings of supply, temperature and process
+added R28 and R29, and a reading of fro_top's wiring added R30. The table gives each failing case,
+its severity, the fix taken into the plan (or the reason for none), the test or run that covers it,
+and its status in the runs named in the datasheet.
 
 .. list-table::
    :header-rows: 1
