@@ -33,8 +33,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* Each point runs 8 ns: start-up within 2 ns, then five coupling time constants for the
-* buffers' bias, and the last 1.5 ns is measured.
+* Each point runs 14 ns and the last 4 ns are measured: where start-up takes past 3 ns, the
+* buffers' couplings take up to about 10 ns to settle.
 set count = 0
 while $count < 8
   let control = 0.2 + 0.1 * $count
@@ -58,7 +58,7 @@ while $count < 8
   alterparam kick3 = $level3
   alterparam kick4 = $level4
   reset
-  tran 1p 8n
+  tran 1p 14n
   let vctrl = v(ctrl)
   let p0 = v(xdut.p0)
   let vtune = v(xdut.vtune)
