@@ -96,8 +96,10 @@ Blocks
      - in out vdd vss
      - cap_cmim coupling (37 fF), a self-biased slicer (1.56/2.73 um) with an rhigh feedback
        resistor and two gain stages, then a second cmim (about 140 fF), a second self-biased
-       inverter (4.6/8.42 um), a predriver and the driver for 30 fF; 4.7 to 5.8 fF of input load
-       over the corners (bench ``inload``)
+       inverter (4.6/8.42 um) and a predriver, then a third cmim (about 55 fF) into the driver for
+       30 fF (5.67/9.58 um), held at its own trip point by an rhigh from its output, so the outputs
+       stay centred on vdd/2 where they cannot reach the rails; 4.6 to 5.9 fF of input load over
+       the corners (bench ``inload``)
    * - fro_top
      - vctrl iref out0 out1 out2 out3 out4 vdd vss
      - the above; out[j] is the buffer of p[-j mod 5]. Each buffer input joins its core node
@@ -129,10 +131,11 @@ Every figure below names its view. "Extracted core" means the drawn core extract
 wiring capacitance, with fro_tune and the buffers simulated from their netlists; "schematic" is a
 block from its netlist alone; "model" is the real-number model with its parameters from block
 runs on the extracted core; an "estimate" is built from several runs and says how. Unless a figure
-names another run, it comes from the whole run ``signoff run signoff/fro.toml`` of 2026-12-26.
-That run's last line read SIGNOFF FAIL only because the model fault, which it could not judge, was
-not yet on the pending list; with it listed, CI's run of the same configuration reads SIGNOFF OPEN. Frequencies are taken at core node p0, duty and
-spacing at the buffer outputs.
+names another run, it comes from the whole run ``signoff run signoff/fro.toml`` of 2026-12-26 on
+the present design. That run's last line read SIGNOFF FAIL only because the pending list still held
+a mismatch row under which nothing failed; with that row removed, CI's run of the same
+configuration reads SIGNOFF OPEN. Frequencies are taken at core node p0, duty and spacing at the
+buffer outputs.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +156,7 @@ spacing at the buffer outputs.
      - extracted core
      - 0.100
      - 0.133
-     - 0.077
+     - 0.084
      - 0.120
    * - highest control at which every output reaches 10% and 90% of vdd
      - extracted core
@@ -163,22 +166,22 @@ spacing at the buffer outputs.
      - 0.9 V
    * - duty, where the outputs toggle (%)
      - extracted core
-     - 49.4 to 49.9
-     - 50.1 to 50.3
-     - 53.6 to 56.5
-     - 49.6 to 50.0
+     - 49.9 to 50.2
+     - 50.0 to 50.3
+     - 51.0 to 52.4
+     - 49.8 to 50.2
    * - phase spacing, where the outputs toggle steadily (deg)
      - extracted core
-     - 70.61 to 73.19
-     - 59.9 to 84.6
-     - 67.5 to 79.0
-     - 70.72 to 73.21
+     - 70.6 to 73.1
+     - 70.2 to 74.7
+     - 68.0 to 78.3
+     - 70.7 to 73.2
    * - start-up at 0.2 / 0.9 V (ns, at most 2)
      - extracted core
-     - 0.92 / 1.94
+     - 1.33 / 1.71
      - not locked within the 3 ns run at either point
      - not locked within the 3 ns run at either point
-     - 0.55 / 0.37
+     - 0.71 / 0.68
    * - growth of the 144-degree mode (at most 1)
      - extracted core
      - 0.15 to 0.18
@@ -193,10 +196,10 @@ spacing at the buffer outputs.
      - 5.9
    * - buffer bias-loop phase margin (deg)
      - schematic (buffer alone)
-     - 83.3
-     - 87.8
-     - 90.2
-     - 82.8
+     - 69.7
+     - 69.1
+     - 68.8
+     - 73.7
    * - settling of vtune after a 0.1 V step (ns)
      - schematic (fro_tune)
      - 27.4
@@ -211,10 +214,10 @@ spacing at the buffer outputs.
      - 6.404 / 6.544
    * - model error at 0.55 V (%, at most 10)
      - model
-     - +2.88
+     - +2.87
      - +9.16
      - +11.27
-     - -2.15
+     - -2.14
    * - gmR over the eight control points (1.2 to 2.6)
      - model
      - 1.255 to 1.411
@@ -223,26 +226,35 @@ spacing at the buffer outputs.
      - 1.377 to 1.554
    * - swing at p0 at 0.55 V, describing function / ring (V p-p)
      - model / extracted core
-     - 0.990 / 0.816
+     - 0.991 / 0.816
      - 0.746 / 0.693
      - 0.782 / 0.737
      - 1.104 / 0.829
 
-At slow and slow_cold the outputs toggle fully only up to 0.4 V control and partly at 0.5 V; above
-it they sit at vdd at slow (100% above vdd/2) and near 0 V at slow_cold. There the duty is printed
-as the time above vdd/2 and the spacing is not measured. This is the slow-corner limit of the
-buffer in sg13_lv at 1.08 V, recorded with its analysis in ``doc/failures.rst`` (slow corners). The
-slow figures in the table include the partial toggles at 0.5 V. At slow_cold and 0.3 V the drawn
-core's period alternates from cycle to cycle and grows slowly over the run, so that point has no
-steady spacing (``doc/failures.rst``, period doubling). At tt and 0.9 V start-up meets 2 ns
-(1.94 ns): the drawn core runs at 8.43 GHz there, where the buffer follows, against 9.31 GHz on the
-schematic before the core was drawn.
+At slow and slow_cold the outputs reach 10% and 90% of vdd only up to 0.4 V control. Above it the
+driver, held at its own trip point, keeps them toggling about vdd/2 with a shrinking swing (0.20 to
+0.88 V at slow and 0.5 V, 0.43 to 0.66 V at slow_cold and 0.5 V) until they sit near mid-supply:
+from 0.7 V up at slow (0.50 to 0.55 V) and from 0.6 V up at slow_cold (0.55 to 0.57 V). There the
+duty is printed as the time above vdd/2 and the spacing is not measured; at slow and 0.6 V the
+outputs still toggle, between 0.46 and 0.60 V, at 44.5 to 45.4% duty. This is the slow-corner limit
+of the buffer in sg13_lv at 1.08 V, recorded with its analysis in ``doc/failures.rst`` (slow
+corners). The table's duty figures are those of the points that toggle in step: slow from 0.2 to
+0.5 V and slow_cold at 0.2, 0.4 and 0.5 V; its spacing figures take in slow at 0.6 V and slow_cold
+at 0.5 V. At slow_cold and 0.2 and 0.3 V the drawn core's period alternates from cycle to cycle and
+the alternation grows over the run, so these points have no steady spacing, and at 0.3 V out1
+skips edges (39.4 to 41.6% duty; ``doc/failures.rst``, period doubling). At tt and 0.9 V start-up
+meets 2 ns (1.71 ns): the drawn core runs at 8.43 GHz there, against 9.31 GHz on the schematic
+before the core was drawn.
 
-The tt column is typical devices at 1.2 V and 27 C alone. The outputs give no clock with typical
-devices at 1.08 V above about 0.6 V control (6.73 GHz at p0, against a top of 8.90 GHz), or with
-slow devices at 1.2 V at the top of the range (0.9 V, 7.77 GHz). A self-biased sg13_lv inverter
-loaded by its own copy has a unity-gain frequency of 7.0 GHz with typical devices at 1.08 V and
-8.25 GHz with slow devices at 1.2 V and 85 C, against 11.0 GHz at tt, so the buffer cannot follow
+The tt column is typical devices at 1.2 V and 27 C alone. With typical devices at 1.08 V the
+outputs reach 10% and 90% of vdd only up to 0.5 V control (5.65 GHz at p0, against a top of 8.90
+GHz) and swing between 0.49 and 0.59 V at 0.9 V; with slow devices at 1.2 V and 85 C up to 0.7 V
+(6.44 GHz), and between 0.34 and 0.86 V at 0.9 V; with fast devices and bcs passives at 1.08 V up
+to 0.7 V (8.50 GHz at -20 C), and between 0.27 and 0.83 V at -20 C and 0.9 V. Duty and spacing
+read met at those points because the driver keeps the outputs centred on vdd/2, but the outputs
+give no CMOS levels there (pending row output-levels). A self-biased sg13_lv inverter loaded by its
+own copy has a unity-gain frequency of 7.0 GHz with typical devices at 1.08 V and 8.25 GHz with
+slow devices at 1.2 V and 85 C, against 11.0 GHz at tt, so the buffer cannot restore the levels
 there, as at the slow corners (crossings below, and ``doc/failures.rst``, outputs lose the clock
 at low supply).
 
@@ -251,18 +263,19 @@ wire reaches 10.55 GHz (``signoff sim signoff/fro.toml tune --corner slow --sche
 against 8.58 GHz extracted. The plan's budget was 10%. The load was trimmed from 6 to 4.8 squares
 to keep 8 GHz at every corner (``doc/failures.rst``, extraction loss).
 
-Supply power at tt and 8 GHz is 16.48 mW (extracted core): 8.26 mW in the core, 7.86 mW in the
+Supply power at tt and 8 GHz is 16.09 mW (extracted core): 8.26 mW in the core, 7.48 mW in the
 five buffers with their 30 fF loads and 0.36 mW in the bias with its 100 uA reference (bench
 ``power``, each block on a supply of its own; 8 GHz is reached at 0.80 V control).
 
 The mismatch spread of the phase spacing at tt and 8 GHz (extracted core, 30 samples, bench
-``mismatch``) is 1.88, 1.63, 1.65, 1.96 and 2.30 ps for the pairs out0-out1 to out4-out0, against
-2 ps; the last pair misses. Before the core was drawn the five read 1.28 to 1.62 ps. Runs that draw
+``mismatch``) is 1.12, 1.12, 1.60, 1.58 and 1.58 ps for the pairs out0-out1 to out4-out0, against
+2 ps. Before the core was drawn the five read 1.28 to 1.62 ps. Runs that draw
 mismatch in one part only (the other part's devices at the kit's mm_ok=0, each followed by an idle
 copy so that every other device draws the same numbers; ``signoff sim signoff/fro.toml mismatch
 --corner tt`` in scratch copies of the project, on the schematic core before it was drawn) put the
 core's share at 0.36 to 0.48 ps and the buffers' at 1.66 to 2.17 ps before the buffer's resize,
-and at 1.27 to 1.85 ps after it. These split runs were not repeated on the drawn core.
+and at 1.27 to 1.85 ps after it. These split runs were not repeated on the drawn core or with the
+present driver.
 
 The table that signoff printed for the whole run, with the worst value of every row at each
 corner, follows.
@@ -467,68 +480,94 @@ take them typical.
    * - Crossing
      - frequency at 0.2 / 0.9 V (GHz)
      - duty and spacing met up to
+     - outputs reach 10% and 90% of vdd up to
      - start-up at 0.2 / 0.9 V (ns)
      - 144-degree growth
      - buffer loop phase margin (deg)
      - smallest rise of the replica current between control points (%)
    * - typical_low: tt devices, 1.08 V, 27 C
      - 4.14 / 8.90
-     - 0.6 V (6.73 GHz); outputs at vdd from 0.7 V up
-     - 1.46 / not locked within the 3 ns run
+     - 0.9 V
+     - 0.5 V (5.65 GHz); 0.49 to 0.59 V at 0.9 V
+     - 1.67 / not locked within the 3 ns run
      - 0.16 to 0.25
-     - 85.4
+     - 67.8
      - 4.6
    * - typical_cold: tt devices, 1.2 V, -20 C
      - 4.27 / 8.38
      - 0.9 V
-     - 0.92 / not locked within the 3 ns run
+     - 0.9 V
+     - 1.13 / not locked within the 3 ns run
      - 0.20 to 0.22
-     - 82.3
+     - 68.9
      - 9.5
    * - slow_nominal: ss devices, 1.2 V, 85 C, wcs
      - 3.94 / 7.77
-     - 0.8 V (7.21 GHz); 77 to 99% duty at 0.9 V
-     - 1.53 / not locked within the 3 ns run
+     - 0.9 V
+     - 0.7 V (6.44 GHz); 0.34 to 0.86 V at 0.9 V
+     - 1.75 / not locked within the 3 ns run
      - 0.19 to 0.24
-     - 84.5
+     - 69.6
      - 13.8
    * - slow_high: ss devices, 1.32 V, 85 C, wcs
      - 4.18 / 7.35
      - 0.9 V
-     - 1.19 / 1.69
+     - 0.9 V
+     - 1.40 / 1.81
      - 0.17 to 0.21
-     - 82.4
+     - 71.3
      - 20.9
+   * - fast_cold_low: ff devices, 1.08 V, -20 C, bcs
+     - 4.66 / 9.31
+     - 0.9 V
+     - 0.7 V (8.50 GHz); 0.27 to 0.83 V at 0.9 V
+     - 1.05 / not locked within the 3 ns run
+     - 0.17 to 0.22
+     - 68.1
+     - 2.7
+   * - fast_low: ff devices, 1.08 V, 27 C, bcs
+     - 4.85 / 9.42
+     - 0.9 V
+     - 0.7 V (8.51 GHz); 0.22 to 0.87 V at 0.9 V
+     - 1.02 / not locked within the 3 ns run
+     - 0.24 to 0.25
+     - 68.8
+     - 3.9
    * - fast_hot_low: ff devices, 1.08 V, 85 C, bcs
      - 5.08 / 9.51
-     - 0.9 V (45.7% at 0.9 V, where the outputs reach 0.05 and 0.94 V)
-     - 1.02 / not locked within the 3 ns run
+     - 0.9 V
+     - 0.7 V (8.51 GHz); 0.22 to 0.89 V at 0.9 V
+     - 1.19 / not locked within the 3 ns run
      - 0.16 to 0.20
-     - 86.6
+     - 69.8
      - 5.7
    * - slow_bcs: ss devices, 1.08 V, 85 C, bcs
      - 4.43 / 9.43
-     - nowhere; outputs at vdd at every point
+     - 0.5 V (5.82 GHz); outputs near 0.55 V from 0.7 V up
+     - nowhere; 0.38 to 0.71 V at 0.2 V
      - not locked within the 3 ns run at either point
      - 0.16 to 0.17
-     - 92.9
+     - 69.7
      - 3.7
    * - fast_wcs: ff devices, 1.32 V, -20 C, wcs
      - 4.59 / 8.54
      - 0.9 V
-     - 0.61 / 0.29
+     - 0.9 V
+     - 1.03 / 0.74
      - 0.23 to 0.25
      - 79.5
      - 17.9
 
 The core starts in the wanted mode at every crossing, tunes monotonically and stays below 6 GHz at
-0.2 V control, the buffer's loops keep their margin, and the tuning bias stays monotonic. The
-misses are the buffer's at the top of the range (results, above) and the top of the range at high
-supply with slow devices (how it tunes, above). Start-up at 0.9 V is not locked within the 3 ns run
-wherever the buffer cannot follow the core's common step at the top of the range, which includes
-typical devices at -20 C and fast devices at 1.08 V, and with slow devices and bcs passives the
-outputs never toggle, the slow-corner limit. These misses stand in the pending list as rows of the
-crossing configuration, and the attempts to mend them are in ``doc/failures.rst``.
+0.2 V control, the buffer's loops keep their margin, and the tuning bias stays monotonic. Duty and
+spacing hold at every crossing but slow devices with bcs passives, the slow-corner limit. The
+misses are the outputs' levels at the top of the range (results, above); start-up at 0.9 V, not
+locked within the 3 ns run with typical devices at 1.08 V and at -20 C, slow devices at 1.2 V and
+fast devices at 1.08 V, where the outputs at the top of the range stay short of 10% and 90% of vdd
+or, with typical devices at -20 C, reach 90% of vdd only at 2.55 ns as the driver's bias settles
+after the core's common step; and the top of the range at high supply with slow devices (how it
+tunes, above). These
+misses stand in the pending list, and the attempts to mend them are in ``doc/failures.rst``.
 
 Planted faults
 --------------
@@ -568,13 +607,14 @@ Extracted core: the frequency at core node p0 against vctrl at every corner, ben
 .. image:: spacing_duty.png
 
 Extracted core: the smallest and largest of the five spacings and duties at the outputs, bench
-``tune``. At slow and slow_cold the points above 0.4 V are those where the outputs sit at a rail
-(duty as the time above vdd/2, no spacing).
+``tune``. At slow and slow_cold the points above 0.5 V are those where the outputs sit near
+mid-supply or toggle short of the rails (duty as the time above vdd/2, no spacing), and slow_cold at
+0.3 V is the point whose period alternates.
 
 .. image:: startup.png
 
 Extracted core: start-up at tt and 0.9 V, bench ``startup``. The core reaches full swing in the
-wanted mode within 0.5 ns; the buffer outputs follow through its common step and lock at 1.94 ns.
+wanted mode within 0.5 ns; the buffer outputs follow through its common step and lock at 1.71 ns.
 
 .. image:: mismatch.png
 
@@ -585,9 +625,9 @@ Open items
 ----------
 
 Every unmet row is listed, with its best figure and its reason, in ``signoff/pending``, which CI
-prints: start-up, duty and spacing at the slow corners (and the spacing at slow_cold and 0.3 V),
-the mismatch spread of one pair, the model's match at slow_cold and the gain window at the slow
-corners, the plan's input-load and extraction budgets, and at the crossings start-up, the outputs'
-duty and spacing at the top of the range with typical devices at 1.08 V and slow devices at 1.2 V,
-and the top of the range with slow devices at 1.2 and 1.32 V. The stretch rows are printed and gate
+prints: start-up, duty and spacing at the slow corners (and the spacing at slow_cold at 0.2 and
+0.3 V), the model's match at slow_cold and the gain window at the slow corners, the plan's
+input-load and extraction budgets, the outputs' levels where they stay short of 10% and 90% of vdd,
+and at the crossings start-up at the top of the range, duty and spacing with slow devices and bcs
+passives, and the top of the range with slow devices at 1.2 and 1.32 V. The stretch rows are printed and gate
 nothing: 8.58 GHz at slow against 10 GHz, and -56.8 dBc/Hz against -75 dBc/Hz.

@@ -6,7 +6,7 @@ cases through it by hand against the PDK's model files and reported only faults 
 second reading of the plan added case S1. After the first build the circuit itself was read as a
 designer would, and two further reviewers and two feasibility runs went through the revised buffer.
 That round added cases R10 to R27, and runs at further crossings of supply, temperature and process
-added R28 and R29, and a reading of fro_top's wiring added R30. The table gives each failing case,
+added R28, R29 and R31, and a reading of fro_top's wiring added R30. The table gives each failing case,
 its severity, the fix taken into the plan (or the reason for none), the test or run that covers it,
 and its status in the runs named in the datasheet.
 
@@ -98,10 +98,11 @@ and its status in the runs named in the datasheet.
      - Coupling time constant of 0.8 ns or less; bench ``tune`` measures at least five time
        constants after start.
      - Bench ``tune`` (duty at every corner), which runs every control point from its own
-       operating point and measures its last 1.5 ns of 8 ns.
-     - Open. Duty is 46.4 to 50.5% at tt and fast. The node mean falls by 0.12 V after start-up
-       at tt and 0.9 V, not 30 to 45 mV, and the two coupling networks of the buffer settle in
-       about 1 ns each, which misses start-up at tt and 0.9 V (``doc/failures.rst``).
+       operating point and measures its last 4 ns of 14 ns.
+     - Met at tt and fast (duty 49.8 to 50.2%, start-up at tt and 0.9 V 1.71 ns, whole run of
+       2026-12-26); open at the slow corners (pending list). The node mean falls by 0.12 V after
+       start-up at tt and 0.9 V, not 30 to 45 mV, and the buffer's three coupling networks pass
+       it on (``doc/failures.rst``).
    * - R8
      - With about 15% RC spread, 9.0 GHz at slow means about 12.2 GHz at fast, and a tuning ratio
        of 2.0 leaves 6.1 GHz at 0.2 V.
@@ -146,8 +147,9 @@ and its status in the runs named in the datasheet.
        output levels at every point and the highest control voltage at which the outputs reach
        10% and 90% of vdd (rail_control_v).
      - Open, recorded in ``doc/failures.rst`` (slow corners). At slow and at slow_cold the outputs
-       reach the rails up to 0.4 V control (4.63 and 4.14 GHz at p0); above 0.5 V they sit at vdd
-       at slow and at 0 V at slow_cold (bench ``tune`` in the whole run of 2026-12-25).
+       reach the rails up to 0.4 V control (4.31 and 3.91 GHz at p0); above it they toggle short of
+       the rails and sit near mid-supply from 0.7 V at slow and 0.6 V at slow_cold (bench ``tune``
+       in the whole run of 2026-12-26).
    * - R11
      - Start-up at tt and 0.9 V misses 2 ns. The core is at full swing after 0.3 ns, but its node
        mean falls from 0.74 to 0.62 V, both coupling networks pass that step on, and the outputs
@@ -156,9 +158,9 @@ and its status in the runs named in the datasheet.
      - The buffer must keep switching through the common step, for example with a slicer comparing
        p[k] with p[k+2], or a first coupling that settles while its stage switches.
      - Rows main_tt and startup at tt and fast.
-     - Met with the drawn core: 0.92 and 1.94 ns at tt, 0.55 and 0.37 ns at fast (whole run of
-       2026-12-25). The drawn core's wiring brought the top of the range at tt from 9.31 to 8.43
-       GHz, where the buffer follows through the step; with 1.94 ns the margin is small. On the
+     - Met with the drawn core: 1.33 and 1.71 ns at tt, 0.71 and 0.68 ns at fast (whole run of
+       2026-12-26). The drawn core's wiring brought the top of the range at tt from 9.31 to 8.43
+       GHz, where the buffer follows through the step. On the
        schematic core it was open (3.61 ns in a 6 ns copy of the deck). An NMOS pair and inverter-only
        comparators of p[k] against p[k+2] remove the step, but with two inputs a node each gets
        half the load budget and too little swing for any inverter chain to restore at 9.3 GHz;
@@ -329,9 +331,10 @@ and its status in the runs named in the datasheet.
      - Typical devices at 1.08 V: outputs stop above 0.6 V control (6.7 of 8.9 GHz); slow
        devices at 1.2 V: at 0.9 V.
      - serious
-     - None kept; inverter gain ends near 7 GHz.
+     - None kept; inverter gain ends near 7 GHz. The driver of R31 holds duty and spacing there,
+       not the levels.
      - ``make crossings``
-     - Open (pending).
+     - Open (pending: output-levels, start-up).
    * - R29
      - Slow devices at 1.2 and 1.32 V: top of the range 7.77 and 7.35 GHz, falling with supply.
      - serious
@@ -345,3 +348,10 @@ and its status in the runs named in the datasheet.
      - Buffer inputs placed on the node buses.
      - Datasheet, fro_top row.
      - Stated.
+   * - R31
+     - Fast devices at 1.08 V: the DC-coupled driver's output mean follows the predriver's
+       slewing; duty 36 to 39% at -20 C and 0.9 V.
+     - serious
+     - Driver held at its own trip point behind a third coupling.
+     - ``make crossings`` (three fast crossings)
+     - Met: 50.0 to 51.3%.

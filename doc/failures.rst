@@ -145,7 +145,8 @@ These were scratch runs of one buffer with an ideal source, not kept in the proj
 Buffer re-centred in two segments misses start-up at the top of the range
 -------------------------------------------------------------------------
 
-The third attempt, whose structure ``ip/fro_buf.sp`` keeps with later sizes, cuts the chain after three stages with a second
+The third attempt, whose two segments ``ip/fro_buf.sp`` keeps with later sizes and a driver behind
+a coupling of its own (entry at the end), cuts the chain after three stages with a second
 cmim and a second self-biased inverter. In steady state it works over the whole range at tt and
 fast: duty 46.4 to 50.5% and spacing 71.99 to 72.01 degrees from 4.73 to 9.38 GHz at tt (bench
 ``tune`` in the run named in the datasheet). It fails start-up at tt and 0.9 V. The core's node
@@ -432,11 +433,12 @@ slow_cold from 0.2 to 0.4 V and start-up at slow and 0.2 V past 2 ns, where the 
 them; 8.98 GHz less 10% is still 8.08 GHz. The present slicer stays, and the two budget rows of the
 project's own (input_load, f_slow_loaded) stand open in the pending list with these figures.
 
-Slow corners: record of the present buffer
-------------------------------------------
+Slow corners: record of the two-segment buffer
+----------------------------------------------
 
 The plan states the slow corners as a limit of sg13_lv at 1.08 V (design review, cases R10 and R16
-to R27). The present buffer's best figures there, from bench ``tune`` in the whole run of
+to R27). The best figures there of the buffer in two AC-coupled segments, before its driver was put
+behind a coupling of its own (entry at the end), from bench ``tune`` in the whole run of
 ``signoff run signoff/fro.toml`` of 2026-12-25 (each control point measured over the last 1.5 ns
 of an 8 ns run; output levels are the worst of the five outputs), are:
 
@@ -512,8 +514,11 @@ The estimate is a small-signal one and reads low: the buffer follows to 9.3 GHz 
 4.63 GHz at slow, above its unity-gain figures, because a large input drives each stage past its
 linear range. No stage-by-stage estimate promises more than the 5.5 GHz that the design review's
 bound run found with power ignored (case R27), so no further buffer was drawn for the slow corners.
-The rows duty, phase_spacing and startup at slow and slow_cold stay open with these figures (see
-the pending list).
+The rows duty, phase_spacing and startup at slow and slow_cold stay open (see the pending list).
+With the present driver (entry at the end) the outputs at slow and slow_cold still reach 10% and
+90% of vdd only up to 0.4 V control; above it they toggle about vdd/2 with a shrinking swing and
+sit near mid-supply from 0.7 V at slow and 0.6 V at slow_cold, and the duty at slow_cold from 0.2
+to 0.5 V comes to 51.0 to 52.4% (whole run of 2026-12-26 on the present design, last 4 ns of 14 ns).
 
 Wiring of the first drawn core took 37 fF a node
 ------------------------------------------------
@@ -645,8 +650,14 @@ out of its limits, because the present 13 um restoring stage is what holds it at
 flatter top of the range (next entry) brings the top with typical devices at 1.08 V only to 8.74
 to 8.85 GHz, still about 1.5 GHz above where the buffer follows. Meeting the outputs' rows there
 needs a stage with more gain than an sg13_lv inverter at 8 GHz, such as a resistor-loaded or CML
-front end, which is a change of the specified buffer. The present buffer stays, and the rows stand
-in the pending list with these figures.
+front end, which is a change of the specified buffer. None of the three was kept.
+
+With the driver behind a coupling of its own (entry at the end) the outputs at these points no
+longer sit at a rail: they toggle about vdd/2, so duty and spacing read met at every control point
+with typical devices at 1.08 V and with slow devices at 1.2 V, but they stay short of the rails,
+0.49 to 0.59 V at 0.9 V with typical devices at 1.08 V and 0.34 to 0.86 V with slow devices at
+1.2 V and 85 C, and reach 10% and 90% of vdd only up to 0.5 and 0.7 V control (``make crossings``
+of 2026-12-26 on the present design). The levels and start-up stand in the pending list.
 
 Top of the range falls as the supply rises
 ------------------------------------------
@@ -713,3 +724,68 @@ every supply but puts the top at tt where the buffers no longer lock within 2 ns
 The top of the range with slow devices at 1.2 and 1.32 V stands in the pending list at 7.77 and
 7.35 GHz. A faster start-up of the buffers at the top of the range at tt would free the third
 change, if it also followed the higher top at low supply (previous entry).
+
+Duty falls with fast devices at 1.08 V
+--------------------------------------
+
+With fast devices and bcs passives at 1.08 V the core reaches 9.3 to 9.5 GHz at the top of the
+range, and there the buffer of two AC-coupled segments gave 36.3 to 38.7% duty at -20 C and 0.9 V
+control, with the outputs between 0.05 and 0.75 V (``signoff sim crossings/fro_crossings.toml tune
+--corner fast_cold_low``, the tuning runs measured over the last 4 ns of 14 ns). At 27 C it gave
+41.9 to 42.9% and at 85 C 44.0 to 44.5%. The crossing configuration had run fast devices at 1.08 V
+only at 85 C, and the tuning bench had measured the last 1.5 ns of 8 ns, where the couplings had
+not settled after a start-up that takes past 3 ns there: the crossing run of that bench read 45.7%
+at that point. Two crossings were added, fast_cold_low (-20 C) and fast_low (27 C), and the tuning
+bench now runs 14 ns and measures the last 4 ns, at every corner.
+
+A scratch deck that saves every node of one buffer at fast_cold_low and 0.9 V shows the cause.
+Every stage is near its speed limit there (a self-biased inverter loaded by its own copy gains 1.02
+at 9.3 GHz, against 1.12 at tt), so no node reaches the rails: the restoring stage swings 0.32 to
+0.79 V about its trip point, the predriver 0.25 to 0.88 V with its mean 0.575 V, about 20 mV
+above the driver's trip point, and the driver, DC-coupled and loaded with 30 fF, turns that offset
+and its slower rise into an output whose mean sits at 0.39 V. The offset moved by tens of
+millivolts as the couplings settled, and the output's duty followed it from 54% at 6 ns to 35% at
+13 ns. The driver's static trip point is 0.515 vdd with fast devices cold, and barely moves with
+its P/N ratio (0.508 to 0.528 vdd from 1.5 to 2.5), so the error is dynamic.
+
+Three changes were run as whole-circuit transients of fro_top with the drawn core extracted, at
+fast_cold_low and fast_low at 0.9 V, and the promising ones through the crossings and corners
+below (scratch decks and scratch copies of the project, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fast devices, 1.08 V, -20 C, 0.9 V
+     - what else it moves
+   * - driver PMOS from 9.58 to 11.4 um (12.5 um: 54.7 to 56.0%)
+     - 47.5 to 49.4%, outputs 0.16 to 0.87 V
+     - 2 to 3 points more duty at every corner: slow_cold at 0.2 V 57.8 to 59.9%, tt at 0.9 V 52.8%
+   * - more drive: predriver up to 6.78/12.4 um and driver 8.0 to 9.07/15.2 to 17.5 um; or two
+       more gain stages at fanout 1.3; or gain2 at 3.1/5.4 um
+     - 43.3 to 55.8% as the driver's P/N ratio moves; with two more stages the outputs stop below
+       vdd/2; gain2 wider 32.2 to 35.3%
+     - every added stage loses swing, since each gains about 1 there
+   * - the driver held at its own trip point by an rhigh from its output, behind a third cmim
+     - 51.1 to 51.3%, outputs 0.24 to 0.86 V (0.27 to 0.83 V as kept)
+     - start-up at tt and 0.9 V: 2.30 ns with a 9.6 um square and 6 um of rhigh, 1.70 to 1.71 ns
+       with 6 or 7 um and 3 to 4.5 um; a 5 um square leaves the outputs 0.09 V from the rails at tt
+
+The third keeps the output's mean at the driver's own trip point whatever the stages before it do,
+so the duty no longer depends on how fully they switch. It is kept with a 6 um square (about 55 fF)
+and 4.5 um of rhigh (about 6.8 kOhm). In the whole run of ``signoff/fro.toml`` of 2026-12-26 on the
+present design it gives duty 49.8 to 50.2% at tt and fast and 51.0 to 52.4% at slow_cold where
+the outputs toggle in step (54.9 to 56.5% before), a mismatch spread of 1.12 to 1.60 ps (1.88 to
+2.30 ps before), start-up at tt of 1.33 and 1.71 ns (0.92 and 1.94 ns before) and at fast of 0.71
+and 0.68 ns (0.55 and 0.37 ns before), a phase margin of 68.8 deg or more in the new loop, and
+16.09 mW at tt. At the crossings (``make crossings`` of 2026-12-26) duty and spacing are met at
+every point but with slow devices and bcs passives, 50.0 to 51.3% with fast devices at 1.08 V.
+
+What it costs is swing: the resistor loads the output and the coupling passes about 70% of the
+predriver's swing, so the outputs at tt and 0.9 V reach 0.06 and 1.13 V, against -0.04 and 1.23 V
+before, and with typical devices at 1.08 V they reach 10% and 90% of vdd only up to 0.5 V control
+(0.6 V before; 0.15 to 0.93 V at 0.6 V). A 9.6 um square with 3 um of rhigh (start-up at tt
+1.94 ns) still gave 0.13 to 0.94 V there. Where the outputs stay short of the rails they now toggle
+about vdd/2 instead of sitting at a rail, so the duty and spacing rows read met at those points;
+the levels stand in the pending list (output-levels), with start-up at the top of the range at the
+crossings.

@@ -1,9 +1,10 @@
 * fro_buf: AC-coupled self-biased phase buffer, one per core node
 
-* Open form: each feedback resistor's far end (feedback, feedback2) is a port of
-* its own, so that bench bufloop can break either bias loop. In fro_buf both
-* pairs are tied, so the product and the bench use the same devices.
-.subckt fro_buf_open in out slice feedback slice2 feedback2 vdd vss
+* Open form: each feedback resistor's far end (feedback, feedback2, feedback3)
+* is a port of its own, so that bench bufloop can break any of the three bias
+* loops. In fro_buf they are tied, so the product and the bench use the same
+* devices.
+.subckt fro_buf_open in out slice feedback slice2 feedback2 feedback3 vdd vss
 
 * input coupling, about 37 fF
 * some 6x the gate node, so about 87% of the core swing reaches it; bottom
@@ -46,13 +47,31 @@ xwiregate2 gate2 vss cparasitic c=0.5f
 xrestoren slice2 gate2 vss vss sg13_lv_nmos w=4.6u l=0.13u ng=4
 xrestorep slice2 gate2 vdd vdd sg13_lv_pmos w=8.42u l=0.13u ng=4
 
-* predriver and driver, fanout about 1.2 and 1.0, then 30 fF
+* predriver, fanout about 1.2
 xpredrivern predrive slice2 vss vss sg13_lv_nmos w=5.42u l=0.13u ng=6
 xpredriverp predrive slice2 vdd vdd sg13_lv_pmos w=9.92u l=0.13u ng=6
-xdrivern out predrive vss vss sg13_lv_nmos w=5.67u l=0.13u ng=10
-xdriverp out predrive vdd vdd sg13_lv_pmos w=9.58u l=0.13u ng=10
+
+* third coupling, about 55 fF, into the driver
+* Held at its own trip point, the driver keeps its output's mean near vdd/2
+* even where the stages before it cannot reach the rails, as with fast devices
+* at 1.08 V at the top of the range, where a DC-coupled driver turns the
+* predriver's uneven slewing into a duty error. About 2.5x the driver's gate,
+* so some 70% of the predriver's swing reaches it; the feedback resistor and
+* the smaller drive cost some output swing. A
+* larger coupling or resistor settles later after the core's common step
+* (start-up at tt and 0.9 V 1.82 ns with an 8 um square or 6 um of length,
+* against 1.71 ns); a 5 um square leaves the outputs 0.09 V short of the rails
+* at tt and 0.9 V.
+xcouple3 predrive gate3 cap_cmim w=6u l=6u
+* rhigh about 6.8 kOhm at tt; the loop crosses unity near 1.6 GHz at tt
+xfeedback3 feedback3 gate3 vss rhigh w=1u l=4.5u
+xwiregate3 gate3 vss cparasitic c=0.5f
+
+* self-biased driver into 30 fF
+xdrivern out gate3 vss vss sg13_lv_nmos w=5.67u l=0.13u ng=10
+xdriverp out gate3 vdd vdd sg13_lv_pmos w=9.58u l=0.13u ng=10
 .ends fro_buf_open
 
 .subckt fro_buf in out vdd vss
-xbuffer in out bias bias bias2 bias2 vdd vss fro_buf_open
+xbuffer in out bias bias bias2 bias2 out vdd vss fro_buf_open
 .ends fro_buf

@@ -27,16 +27,16 @@ out[j] buffers p[-j mod 5], so out[j+1] rises 72 degrees after out[j].
 
 | Figure (row) | Limit | tt | slow | slow_cold | fast | View |
 |---|---|---|---|---|---|---|
-| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 0.92 / 1.94 | not locked within the 3 ns run at either point (missed) | not locked within the 3 ns run at either point (missed) | 0.55 / 0.37 | extracted core |
+| start-up to full swing, 0.2 / 0.9 V, ns (startup, main_tt) | <= 2 | 1.33 / 1.71 | not locked within the 3 ns run at either point (missed) | not locked within the 3 ns run at either point (missed) | 0.71 / 0.68 | extracted core |
 | 144-degree growth (reverse_decays) | <= 1 | 0.18 | 0.24 | 0.15 | 0.23 | extracted core |
 | frequency at p0, 0.2 / 0.9 V, GHz (tune_low, tune_high, f_slow) | <= 6 / >= 8 | 4.43 / 8.43 | 3.73 / 8.58 | 3.46 / 8.69 | 5.35 / 9.26 | extracted core |
-| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.077 | 0.120 | extracted core |
-| duty cycle across tuning, % (duty) | 45 to 55 | 49.4 to 49.9 | 100 from 0.6 V (missed) | 54.9 to 56.5 at 0.2 V, 0 from 0.6 V (missed) | 49.6 to 50.0 | extracted core |
-| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 70.61 to 73.19 | not measured from 0.6 V | not measured at 0.3 V and from 0.5 V | 70.72 to 73.21 | extracted core |
-| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 2.30 (missed, one pair) | | | | extracted core |
-| supply power at 8 GHz, mW (power) | <= 20 | 16.48 | | | | extracted core |
-| buffer loop phase margin, deg (buffer_stability) | >= 60 | 83.3 | 87.8 | 90.2 | 82.8 | schematic, buffer alone |
-| model against the ring at 0.55 V, % (model_match) | <= 10 | 2.88 | 9.16 | 11.27 (missed) | 2.15 | model against extracted core |
+| smallest rise between control points, GHz (tune_monotonic) | >= 0 | 0.100 | 0.133 | 0.084 | 0.120 | extracted core |
+| duty cycle across tuning, % (duty) | 45 to 55 | 49.9 to 50.2 | 44.5 at 0.6 V, 0 at 0.8 V (missed) | 39.4 at 0.3 V, 100 from 0.6 V (missed) | 49.8 to 50.2 | extracted core |
+| phase spacing across tuning, deg (phase_spacing) | 67 to 77 | 70.6 to 73.1 | not measured from 0.7 V | 78.3 at 0.5 V, not measured at 0.2, 0.3 V and from 0.6 V (missed) | 70.7 to 73.2 | extracted core |
+| mismatch spread of the spacing, worst pair, ps (mismatch_01 to _40) | <= 2 | 1.60 | | | | extracted core |
+| supply power at 8 GHz, mW (power) | <= 20 | 16.09 | | | | extracted core |
+| buffer loop phase margin, deg (buffer_stability) | >= 60 | 69.7 | 69.1 | 68.8 | 73.7 | schematic, buffer alone |
+| model against the ring at 0.55 V, % (model_match) | <= 10 | 2.87 | 9.16 | 11.27 (missed) | 2.14 | model against extracted core |
 | gmR over the eight control points (gain_window) | 1.2 to 2.6 | 1.255 to 1.411 | 0.892 to 1.220 (missed) | 0.967 to 1.361 (missed) | 1.377 to 1.554 | model, block runs on extracted core |
 | phase noise at 1 MHz, 8 GHz, dBc/Hz (stretch) | <= -75 | -56.8 (missed) | | | | estimate, extracted core |
 | frequency at 0.9 V, GHz (stretch) | >= 10 | | 8.58 (missed) | | | extracted core |
@@ -46,9 +46,9 @@ and fro_tune and the buffers from their netlists. The model figures come from th
 model (`model/fro.sv`, in Icarus), whose parameters bench `model` measures on the same netlists at
 each corner. The phase noise is an estimate from `.noise` of one stage and a transient
 impulse-sensitivity function, since ngspice has no periodic noise analysis; the stretch rows are
-printed and gate nothing. At slow and slow_cold the buffer outputs toggle
-only up to 0.4 V control; above it they sit at one rail, the slow-corner limit of sg13_lv at 1.08 V
-recorded in `doc/failures.rst`. The open rows and their reasons are in `signoff/pending`, so this
+printed and gate nothing. At slow and slow_cold the buffer outputs reach 10%
+and 90% of vdd only up to 0.4 V control; above it they toggle short of the rails and then sit near
+mid-supply, the slow-corner limit of sg13_lv at 1.08 V recorded in `doc/failures.rst`. The open rows and their reasons are in `signoff/pending`, so this
 is not a sign-off. The same run plants a ring-wiring fault (a forward tap from the wrong node) in a
 copy of the project and catches it with main_tt. The second circuit fault, half of every direct
 device wired to the forward node, moves the model's gmR out of the gain window at tt (0.647 to
@@ -58,18 +58,22 @@ misses at the slow corners, so that fault stands in the pending list.
 The tt column is typical devices at 1.2 V and 27 C alone. At the crossings of supply, temperature
 and process that `make crossings` runs beyond the four corners, the block misses more:
 
-- With typical devices at 1.08 V the outputs give no clock above about 0.6 V control (6.7 GHz at
-  p0, where the top of the range is 8.9 GHz), and with slow devices at 1.2 V none at the top of
-  the range (0.9 V, 7.8 GHz). The gain of an sg13_lv inverter falls below one near 7 GHz at
-  1.08 V with typical devices, so the buffer cannot follow there.
-- Start-up at 0.9 V control is not locked within the 3 ns run with typical devices at 1.2 V and
-  -20 C, and with fast devices at 1.08 V and 85 C.
+- The outputs reach 10% and 90% of vdd only up to 0.5 V control with typical devices at 1.08 V
+  (0.49 to 0.59 V at 0.9 V, where the top of the range is 8.9 GHz), and up to 0.7 V with slow
+  devices at 1.2 V and with fast devices at 1.08 V. The buffer's driver, held at its own trip
+  point, keeps the duty and the spacing met there, but the outputs give no CMOS levels. The gain of
+  an sg13_lv inverter falls below one near 7 GHz at 1.08 V with typical devices, so the buffer
+  cannot restore the levels there.
+- Start-up at 0.9 V control is not locked within the 3 ns run with typical devices at 1.08 V and
+  at -20 C, slow devices at 1.2 V and fast devices at 1.08 V.
 - With slow devices the top of the range is 7.77 GHz at 1.2 V and 7.35 GHz at 1.32 V, below
   8 GHz. The replica holds the tuning devices' gate-source voltage while their source-drain voltage
   grows with the supply, so the top of the range falls as the supply rises.
 
 Three buffers and three tuning biases tried against these are recorded in `doc/failures.rst`.
-None is kept, and the rows stand in `signoff/pending`.
+None of them is kept, and the rows stand in `signoff/pending`. The driver behind its own coupling,
+which holds the duty with fast devices at 1.08 V, is recorded there too (duty falls with fast
+devices at 1.08 V).
 
 The drawn core (`signoff run signoff/fro_core.toml`, SIGNOFF PASS) is DRC and LVS clean, its five
 node capacitances agree within 0.84% (budget 1%), and its planted layout fault is caught by LVS.
