@@ -98,7 +98,7 @@ Blocks
        resistor and two gain stages, then a second cmim (about 140 fF), a second self-biased
        inverter (4.6/8.42 um) and a predriver, then a third cmim (about 55 fF) into the driver for
        30 fF (5.67/9.58 um), held at its own trip point by an rhigh from its output, so the outputs
-       stay centred on vdd/2 where they cannot reach the rails; 4.6 to 5.9 fF of input load over
+       stay centred near vdd/2 where they cannot reach the rails; 4.6 to 5.9 fF of input load over
        the corners (bench ``inload``)
    * - fro_top
      - vctrl iref out0 out1 out2 out3 out4 vdd vss
@@ -167,14 +167,14 @@ buffer outputs.
    * - duty, where the outputs toggle (%)
      - extracted core
      - 49.9 to 50.2
-     - 50.0 to 50.3
-     - 51.0 to 52.4
+     - 50.0 to 50.3 (0.2 to 0.5 V); 44.5 at 0.6 V
+     - 51.0 to 52.4 (0.2, 0.4 and 0.5 V); 39.4 at 0.3 V
      - 49.8 to 50.2
    * - phase spacing, where the outputs toggle steadily (deg)
      - extracted core
      - 70.6 to 73.1
-     - 70.2 to 74.7
-     - 68.0 to 78.3
+     - 70.2 to 74.7 (0.2 to 0.6 V)
+     - 68.0 to 78.3 (0.4 and 0.5 V)
      - 70.7 to 73.2
    * - start-up at 0.2 / 0.9 V (ns, at most 2)
      - extracted core
@@ -238,25 +238,23 @@ from 0.7 V up at slow (0.50 to 0.55 V) and from 0.6 V up at slow_cold (0.55 to 0
 duty is printed as the time above vdd/2 and the spacing is not measured; at slow and 0.6 V the
 outputs still toggle, between 0.46 and 0.60 V, at 44.5 to 45.4% duty. This is the slow-corner limit
 of the buffer in sg13_lv at 1.08 V, recorded with its analysis in ``doc/failures.rst`` (slow
-corners). The table's duty figures are those of the points that toggle in step: slow from 0.2 to
-0.5 V and slow_cold at 0.2, 0.4 and 0.5 V; its spacing figures take in slow at 0.6 V and slow_cold
-at 0.5 V. At slow_cold and 0.2 and 0.3 V the drawn core's period alternates from cycle to cycle and
-the alternation grows over the run, so these points have no steady spacing, and at 0.3 V out1
-skips edges (39.4 to 41.6% duty; ``doc/failures.rst``, period doubling). At tt and 0.9 V start-up
-meets 2 ns (1.71 ns): the drawn core runs at 8.43 GHz there, against 9.31 GHz on the schematic
-before the core was drawn.
+corners). At slow_cold and 0.3 V the drawn core's period alternates from cycle to cycle (270 to 291
+ps over the last 4 ns), so out1 skips edges (39.4 to 41.6% duty; ``doc/failures.rst``, period
+doubling). At slow_cold and 0.2 V the outputs' spacings alternate from cycle to cycle, from 52 to
+82 deg between out0 and out1, so that point has no steady spacing either; a scratch run of the whole
+circuit that saves every core node shows the core's node delays there alternating by at most 1.5
+ps, and the buffer in two segments read the same in a scratch run. At tt and 0.9 V
+start-up meets 2 ns (1.71 ns): the drawn core runs at 8.43 GHz there, against 9.31 GHz on the
+schematic before the core was drawn.
 
-The tt column is typical devices at 1.2 V and 27 C alone. With typical devices at 1.08 V the
-outputs reach 10% and 90% of vdd only up to 0.5 V control (5.65 GHz at p0, against a top of 8.90
-GHz) and swing between 0.49 and 0.59 V at 0.9 V; with slow devices at 1.2 V and 85 C up to 0.7 V
-(6.44 GHz), and between 0.34 and 0.86 V at 0.9 V; with fast devices and bcs passives at 1.08 V up
-to 0.7 V (8.50 GHz at -20 C), and between 0.27 and 0.83 V at -20 C and 0.9 V. Duty and spacing
-read met at those points because the driver keeps the outputs centred on vdd/2, but the outputs
-give no CMOS levels there (pending row output-levels). A self-biased sg13_lv inverter loaded by its
-own copy has a unity-gain frequency of 7.0 GHz with typical devices at 1.08 V and 8.25 GHz with
-slow devices at 1.2 V and 85 C, against 11.0 GHz at tt, so the buffer cannot restore the levels
-there, as at the slow corners (crossings below, and ``doc/failures.rst``, outputs lose the clock
-at low supply).
+The tt column is typical devices at 1.2 V and 27 C alone. With typical devices at 1.08 V, slow
+devices at 1.2 V and fast devices at 1.08 V the outputs stay short of 10% and 90% of vdd at the top
+of the range (crossings below). Duty and spacing read met there because the driver keeps the outputs
+centred near vdd/2, but the outputs give no CMOS levels (pending row output-levels). A self-biased
+sg13_lv inverter loaded by its own copy has a unity-gain frequency of 7.0 GHz with typical devices
+at 1.08 V and 8.25 GHz with slow devices at 1.2 V and 85 C, against 11.0 GHz at tt, so the buffer
+cannot restore the levels there, as at the slow corners (crossings below, and ``doc/failures.rst``,
+outputs lose the clock at low supply).
 
 The frequency lost to the drawn core's wiring at slow and 0.9 V is 18.6%: the same netlist without
 wire reaches 10.55 GHz (``signoff sim signoff/fro.toml tune --corner slow --schematic``, 2026-12-25)
@@ -564,8 +562,8 @@ spacing hold at every crossing but slow devices with bcs passives, the slow-corn
 misses are the outputs' levels at the top of the range (results, above); start-up at 0.9 V, not
 locked within the 3 ns run with typical devices at 1.08 V and at -20 C, slow devices at 1.2 V and
 fast devices at 1.08 V, where the outputs at the top of the range stay short of 10% and 90% of vdd
-or, with typical devices at -20 C, reach 90% of vdd only at 2.55 ns as the driver's bias settles
-after the core's common step; and the top of the range at high supply with slow devices (how it
+or, with typical devices at -20 C, reach 90% of vdd only in the cycle from 2.67 ns, their high level
+still rising; and the top of the range at high supply with slow devices (how it
 tunes, above). These
 misses stand in the pending list, and the attempts to mend them are in ``doc/failures.rst``.
 

@@ -101,8 +101,7 @@ and its status in the runs named in the datasheet.
        operating point and measures its last 4 ns of 14 ns.
      - Met at tt and fast (duty 49.8 to 50.2%, start-up at tt and 0.9 V 1.71 ns, whole run of
        2026-12-26); open at the slow corners (pending list). The node mean falls by 0.12 V after
-       start-up at tt and 0.9 V, not 30 to 45 mV, and the buffer's three coupling networks pass
-       it on (``doc/failures.rst``).
+       start-up at tt and 0.9 V, not 30 to 45 mV (``doc/failures.rst``).
    * - R8
      - With about 15% RC spread, 9.0 GHz at slow means about 12.2 GHz at fast, and a tuning ratio
        of 2.0 leaves 6.1 GHz at 0.2 V.

@@ -510,15 +510,16 @@ For the present buffer it gives:
      - 1.34 to 2.29
      - 6.9 to 11.8
 
-The estimate is a small-signal one and reads low: the buffer follows to 9.3 GHz at tt and to
-4.63 GHz at slow, above its unity-gain figures, because a large input drives each stage past its
-linear range. No stage-by-stage estimate promises more than the 5.5 GHz that the design review's
-bound run found with power ignored (case R27), so no further buffer was drawn for the slow corners.
-The rows duty, phase_spacing and startup at slow and slow_cold stay open (see the pending list).
-With the present driver (entry at the end) the outputs at slow and slow_cold still reach 10% and
-90% of vdd only up to 0.4 V control; above it they toggle about vdd/2 with a shrinking swing and
-sit near mid-supply from 0.7 V at slow and 0.6 V at slow_cold, and the duty at slow_cold from 0.2
-to 0.5 V comes to 51.0 to 52.4% (whole run of 2026-12-26 on the present design, last 4 ns of 14 ns).
+The estimate is a small-signal one and reads low: the buffer follows to 9.3 GHz at tt and to 4.63
+GHz at slow, above its unity-gain figures, because a large input drives each stage past its linear
+range. No stage-by-stage estimate promises more than the 5.5 GHz that the design review's bound run
+found with power ignored (case R27), so no further buffer was drawn for the slow corners. The rows
+duty, phase_spacing and startup at slow and slow_cold stay open (see the pending list). With the
+present driver (entry at the end) the outputs at slow and slow_cold still reach 10% and 90% of vdd
+only up to 0.4 V control; above it they toggle about vdd/2 with a shrinking swing and sit near
+mid-supply from 0.7 V at slow and 0.6 V at slow_cold, and the duty at slow_cold at 0.2, 0.4 and 0.5
+V comes to 51.0 to 52.4% (39.4 to 41.6% at 0.3 V, where the period alternates) (whole run of
+2026-12-26 on the present design, last 4 ns of 14 ns).
 
 Wiring of the first drawn core took 37 fF a node
 ------------------------------------------------
@@ -744,9 +745,10 @@ at 9.3 GHz, against 1.12 at tt), so no node reaches the rails: the restoring sta
 0.79 V about its trip point, the predriver 0.25 to 0.88 V with its mean 0.575 V, about 20 mV
 above the driver's trip point, and the driver, DC-coupled and loaded with 30 fF, turns that offset
 and its slower rise into an output whose mean sits at 0.39 V. The offset moved by tens of
-millivolts as the couplings settled, and the output's duty followed it from 54% at 6 ns to 35% at
-13 ns. The driver's static trip point is 0.515 vdd with fast devices cold, and barely moves with
-its P/N ratio (0.508 to 0.528 vdd from 1.5 to 2.5), so the error is dynamic.
+millivolts as the couplings settled, and the output's time above vdd/2 followed it from 54% over
+6 to 7 ns to 35% over 13 to 14 ns. The driver's static trip point is 0.515 vdd with fast devices
+cold, and an inverter's trip point barely moves with its P/N ratio (0.508 to 0.528 vdd from 1.5 to
+2.5, at the restoring stage's NMOS width), so the error is dynamic.
 
 Three changes were run as whole-circuit transients of fro_top with the drawn core extracted, at
 fast_cold_low and fast_low at 0.9 V, and the promising ones through the crossings and corners
@@ -769,23 +771,24 @@ below (scratch decks and scratch copies of the project, not kept):
    * - the driver held at its own trip point by an rhigh from its output, behind a third cmim
      - 51.1 to 51.3%, outputs 0.24 to 0.86 V (0.27 to 0.83 V as kept)
      - start-up at tt and 0.9 V: 2.30 ns with a 9.6 um square and 6 um of rhigh, 1.70 to 1.71 ns
-       with 6 or 7 um and 3 to 4.5 um; a 5 um square leaves the outputs 0.09 V from the rails at tt
+       with a 7 um square and 3 um or a 6 um square and 3 or 4.5 um; a 5 um square leaves the
+       outputs at 0.09 and 1.10 V at tt
 
 The third keeps the output's mean at the driver's own trip point whatever the stages before it do,
 so the duty no longer depends on how fully they switch. It is kept with a 6 um square (about 55 fF)
 and 4.5 um of rhigh (about 6.8 kOhm). In the whole run of ``signoff/fro.toml`` of 2026-12-26 on the
-present design it gives duty 49.8 to 50.2% at tt and fast and 51.0 to 52.4% at slow_cold where
-the outputs toggle in step (54.9 to 56.5% before), a mismatch spread of 1.12 to 1.60 ps (1.88 to
-2.30 ps before), start-up at tt of 1.33 and 1.71 ns (0.92 and 1.94 ns before) and at fast of 0.71
-and 0.68 ns (0.55 and 0.37 ns before), a phase margin of 68.8 deg or more in the new loop, and
-16.09 mW at tt. At the crossings (``make crossings`` of 2026-12-26) duty and spacing are met at
-every point but with slow devices and bcs passives, 50.0 to 51.3% with fast devices at 1.08 V.
+present design it gives duty 49.8 to 50.2% at tt and fast and 51.0 to 52.4% at slow_cold where every
+output has an edge in every cycle (54.9 to 56.5% before), a mismatch spread of 1.12 to 1.60 ps (1.88
+to 2.30 ps before), start-up at tt of 1.33 and 1.71 ns (0.92 and 1.94 ns before) and at fast of 0.71
+and 0.68 ns (0.55 and 0.37 ns before), a phase margin of 68.8 deg or more in the new loop, and 16.09
+mW at tt. At the crossings (``make crossings`` of 2026-12-26) duty and spacing are met at every
+point but with slow devices and bcs passives, 50.0 to 51.3% with fast devices at 1.08 V.
 
-What it costs is swing: the resistor loads the output and the coupling passes about 70% of the
-predriver's swing, so the outputs at tt and 0.9 V reach 0.06 and 1.13 V, against -0.04 and 1.23 V
-before, and with typical devices at 1.08 V they reach 10% and 90% of vdd only up to 0.5 V control
-(0.6 V before; 0.15 to 0.93 V at 0.6 V). A 9.6 um square with 3 um of rhigh (start-up at tt
-1.94 ns) still gave 0.13 to 0.94 V there. Where the outputs stay short of the rails they now toggle
-about vdd/2 instead of sitting at a rail, so the duty and spacing rows read met at those points;
-the levels stand in the pending list (output-levels), with start-up at the top of the range at the
-crossings.
+What it costs is swing: the resistor loads the output and the coupling passes 72 to 76% of the
+predriver's swing (tt, and fast devices at 1.08 V and -20 C), so the outputs at tt and 0.9 V reach
+0.06 and 1.13 V, against -0.04 and 1.23 V before, and with typical devices at 1.08 V they reach 10%
+and 90% of vdd only up to 0.5 V control (0.6 V before; 0.15 to 0.93 V at 0.6 V). A 9.6 um square
+with 3 um of rhigh (start-up at tt 1.94 ns) still gave 0.13 to 0.94 V there. Where the outputs stay
+short of the rails they now toggle about vdd/2 instead of sitting at a rail, so the duty and spacing
+rows read met at those points; the levels stand in the pending list (output-levels), with start-up
+at the top of the range at the crossings.

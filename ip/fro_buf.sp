@@ -55,13 +55,13 @@ xpredriverp predrive slice2 vdd vdd sg13_lv_pmos w=9.92u l=0.13u ng=6
 * Held at its own trip point, the driver keeps its output's mean near vdd/2
 * even where the stages before it cannot reach the rails, as with fast devices
 * at 1.08 V at the top of the range, where a DC-coupled driver turns the
-* predriver's uneven slewing into a duty error. About 2.5x the driver's gate,
-* so some 70% of the predriver's swing reaches it; the feedback resistor and
-* the smaller drive cost some output swing. A
-* larger coupling or resistor settles later after the core's common step
-* (start-up at tt and 0.9 V 1.82 ns with an 8 um square or 6 um of length,
-* against 1.71 ns); a 5 um square leaves the outputs 0.09 V short of the rails
-* at tt and 0.9 V.
+* predriver's uneven slewing into a duty error. The driver's gate gets 72 to
+* 76% of the predriver's swing (tt, and fast devices at 1.08 V and -20 C); the
+* feedback resistor and the smaller drive cost some output swing. A larger
+* coupling or resistor settles later after the core's common step: start-up at
+* tt and 0.9 V takes 1.82 ns with an 8 um square and 3 um of rhigh, or with
+* this square and 6 um, against 1.71 ns. A 5 um square leaves the outputs at
+* 0.09 and 1.10 V at tt and 0.9 V.
 xcouple3 predrive gate3 cap_cmim w=6u l=6u
 * rhigh about 6.8 kOhm at tt; the loop crosses unity near 1.6 GHz at tt
 xfeedback3 feedback3 gate3 vss rhigh w=1u l=4.5u
